@@ -7,21 +7,31 @@ Vdd vdd 0 {vdd}
 Vclk clk_src 0 pulse(0 {vdd} 100n 1n 1n 487.3n 976.6n)
 Rclk clk_src clk 50
 
-* DUT
-Xdut clk p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 clockgen
+* REFERENCES
+Vcm vcm_src 0 {vdd/2}
+Rcm vcm_src vcm 50
+Vrp vrp_src 0 {vdd/2+0.5}
+Rrp vrp_src vrefp 50
+Vrn vrn_src 0 {vdd/2-0.5}
+Rrn vrn_src vrefn 50
+Vbit bit 0 {vdd}
+Vrstb rstb 0 {vdd}
+Vlow low 0 0
 
-* SWITCH GATE LOADS
-Cp1 p1 0 150f
-Cp1b p1b 0 150f
-Cp1d p1d 0 300f
-Cp1db p1db 0 300f
-Cp2 p2 0 150f
-Cp2b p2b 0 150f
-Cp2d p2d 0 300f
-Cp2db p2db 0 300f
+* DUT
+Xdut clk p1 p1d p2 p2d vdd 0 clockgen
+
+* GATE LOADS
+* The phases drive the blocks of the modulator, with the integrator nodes held at vcm.
+Xdec p1d p2d bit rstb low low low en_in enb_in en_cm123 enb_cm123 en_cm4 enb_cm4 en_rp123 enb_rp123 en_rn123 enb_rn123 en_rp4 enb_rp4 en_rn4 enb_rn4 rst dbit dbitb vdd 0 decode1
+Xsc1 vcm vcm vrefp vrefn vcm vcm p1 p2 en_in enb_in en_cm123 enb_cm123 en_cm4 enb_cm4 en_rp123 enb_rp123 en_rn123 enb_rn123 en_rp4 enb_rp4 en_rn4 enb_rn4 rst rstb vdd 0 sc_int1
+Xsc2 vcm vcm vrefp vrefn vcm vcm p1 p1d p2 p2d dbit dbitb rstb vdd 0 sc_int2
+Xcomp vcm vcm p1 q qb vdd 0 comparator
+Cq q 0 100f
+Cqb qb 0 100f
 
 .control
-save vdd clk p1 p1b p1d p1db p2 p2b p2d p2db vdd#branch
+save vdd clk p1 p1d p2 p2d vdd#branch
 tran 0.05n 4.2u 0 0.2n
 
 let half = v(vdd)[0] / 2
@@ -64,23 +74,11 @@ while k le cycles
 end
 
 * GROUP OVERLAP
-* A phase group counts as on while any of its four gates has its switches closed.
-let on1 = (v(p1) gt half) | (v(p1d) gt half) | (v(p1b) lt half) | (v(p1db) lt half)
-let on2 = (v(p2) gt half) | (v(p2d) gt half) | (v(p2b) lt half) | (v(p2db) lt half)
+let on1 = (v(p1) gt half) | (v(p1d) gt half)
+let on2 = (v(p2) gt half) | (v(p2d) gt half)
 let overlap = on1 & on2
 let overlap_seen = vecmax(overlap)
 print overlap_seen
-
-* COMPLEMENT SKEW
-let skew1 = 1e9
-let skew2 = 1e9
-meas tran skew1 trig v(p1) val=$&half fall=1 targ v(p1b) val=$&half rise=1
-meas tran skew2 trig v(p1d) val=$&half fall=1 targ v(p1db) val=$&half rise=1
-let skew_ns = abs(skew1) * 1e9
-if abs(skew2) gt abs(skew1)
-  let skew_ns = abs(skew2) * 1e9
-end
-print skew_ns
 
 * SUPPLY CURRENT
 let idd = 0

@@ -37,11 +37,35 @@ Xdut inp inn clk q qb vdd 0 comparator
 Cq q 0 100f
 Cqb qb 0 100f
 
+* KICKBACK
+* A second comparator reads the output of the second integrator, held in p1 with its loop closed at DC by the inductor.
+Vddk vddk 0 {vdd}
+Vkcm kick_cm_src 0 {vdd/2}
+Rcm kick_cm_src kick_vcm 50
+Vkrp kick_rp_src 0 {vdd/2+0.5}
+Rkrp kick_rp_src kick_vrefp 50
+Vkrn kick_rn_src 0 {vdd/2-0.5}
+Rkrn kick_rn_src kick_vrefn 50
+Vkp1 kick_p1 0 {vdd}
+Vkp2 kick_p2 0 0
+Vkbit kick_bit 0 0
+Vkbitb kick_bitb 0 {vdd}
+Vkrstb kick_rstb 0 {vdd}
+Xkbias kick_ib1 kick_ib2 vddk 0 ibias
+XMkload kick_ib1 kick_ib1 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xksc kick_vcm kick_vcm kick_vrefp kick_vrefn kick_vg v2 kick_p1 kick_p1 kick_p2 kick_p2 kick_bit kick_bitb kick_rstb vddk 0 sc_int2
+Xkota kick_vcm kick_vg v2 kick_ib2 vddk 0 ota2
+Lkick v2 kick_shift 1e9
+Vkshift kick_shift kick_vg 0.05
+Xkcomp v2 kick_vcm clk kq kqb vddk 0 comparator
+Ckq kq 0 100f
+Ckqb kqb 0 100f
+
 * Pick one state of the output latch, which is bistable at the operating point.
-.nodeset v(xdut.lq)=0 v(xdut.lqb)={vdd}
+.nodeset v(xdut.lq)=0 v(xdut.lqb)={vdd} v(xkcomp.lq)=0 v(xkcomp.lqb)={vdd}
 
 .control
-save vdd clk inp inn q qb vdd#branch
+save vdd clk inp inn q qb v2 kick_vcm vdd#branch
 
 * Keep the step at 0.05 ns. At 0.5 ns the latch resolved the wrong way even at 50 mV in ss.
 tran 0.05n 13.7u 0 0.05n
@@ -83,6 +107,46 @@ let tfrom = 20e-9 + 2 * period - 5e-9
 meas tran delay_up trig v(clk) val=$&half td=$&tfrom rise=1 targ v(q) val=$&half td=$&tfrom rise=1
 let tfrom = 20e-9 + 3 * period - 5e-9
 meas tran delay_down trig v(clk) val=$&half td=$&tfrom rise=1 targ v(q) val=$&half td=$&tfrom fall=1
+
+* KICKBACK INTO THE SECOND INTEGRATOR
+* Largest excursion of v2 from its value just before each strobe, and what is left at the end of p1.
+let kick_peak = 0
+let kick_left = 0
+let kick_missing = 0
+let k = 1
+while k lt steps
+  let tstrobe = 20e-9 + k * period
+  let tbefore = tstrobe - 1e-9
+  let tafter = tstrobe + 30e-9
+  let tend = tstrobe + 480e-9
+  let v2_before = 1e9
+  let v2_low = 1e9
+  let v2_high = 1e9
+  let v2_end = 1e9
+  meas tran v2_before find v(v2) at=$&tbefore
+  meas tran v2_low min v(v2) from=$&tstrobe to=$&tafter
+  meas tran v2_high max v(v2) from=$&tstrobe to=$&tafter
+  meas tran v2_end find v(v2) at=$&tend
+  if v2_before eq 1e9 | v2_low eq 1e9 | v2_high eq 1e9 | v2_end eq 1e9
+    let kick_missing = kick_missing + 1
+  else
+    let swing = max(abs(v2_low - v2_before), abs(v2_high - v2_before))
+    if swing gt kick_peak
+      let kick_peak = swing
+    end
+    if abs(v2_end - v2_before) gt kick_left
+      let kick_left = abs(v2_end - v2_before)
+    end
+  end
+  let k = k + 1
+end
+let kickback_mv = 1000 * kick_peak
+let kickback_left_uv = 1e6 * kick_left
+if kick_missing gt 0
+  let kickback_mv = 1e9
+  let kickback_left_uv = 1e9
+end
+print kickback_mv kickback_left_uv
 
 * SUPPLY CURRENT
 let idd = 0

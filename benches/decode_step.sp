@@ -16,10 +16,6 @@ Vp1 p1 0 pulse(0 {vdd} 0 1n 1n 479n 976.6n)
 Vp1d p1d 0 pulse(0 {vdd} 0 1n 1n 483n 976.6n)
 Vp2 p2 0 pulse(0 {vdd} 488n 1n 1n 478n 976.6n)
 Vp2d p2d 0 pulse(0 {vdd} 488n 1n 1n 482n 976.6n)
-Ep1b p1b 0 vdd p1 1
-Ep1db p1db 0 vdd p1d 1
-Ep2b p2b 0 vdd p2 1
-Ep2db p2db 0 vdd p2d 1
 
 * CASES, ONE A CLOCK
 * Expected steps of out in mV, from Cs1/Ci1 = 0.5, VIN - VCM = 0.2 V and Vref = 0.5 V:
@@ -28,11 +24,11 @@ Vshort tm_short 0 pwl(0 0 1950.2n 0 1951.2n {vdd} 3903.4n {vdd} 3904.4n 0)
 Vcal tm_cal 0 pwl(0 0 3903.4n 0 3904.4n {vdd})
 Vpol tm_pol 0 pwl(0 0 3903.4n 0 3904.4n {vdd} 4880.0n {vdd} 4881.0n 0 5856.6n 0 5857.6n {vdd} 6833.2n {vdd} 6834.2n 0)
 Vbit bit 0 pwl(0 0 973.6n 0 974.6n {vdd} 2926.8n {vdd} 2927.8n 0 3903.4n 0 3904.4n {vdd} 5856.6n {vdd} 5857.6n 0)
-Ebitb bitb 0 vdd bit 1
 Vrstb rstb 0 pwl(0 0 100n 0 101n {vdd})
 
 * DUT
-Xdut vin vcm vrefp vrefn vg out p1 p1b p1d p1db p2 p2b p2d p2db bit bitb rstb tm_short tm_cal tm_pol vdd 0 sc_int1
+Xdec p1d p2d bit rstb tm_short tm_cal tm_pol en_in enb_in en_cm123 enb_cm123 en_cm4 enb_cm4 en_rp123 enb_rp123 en_rn123 enb_rn123 en_rp4 enb_rp4 en_rn4 enb_rn4 rst dbit dbitb vdd 0 decode1
+Xdut vin vcm vrefp vrefn vg out p1 p2 en_in enb_in en_cm123 enb_cm123 en_cm4 enb_cm4 en_rp123 enb_rp123 en_rn123 enb_rn123 en_rp4 enb_rp4 en_rn4 enb_rn4 rst rstb vdd 0 sc_int1
 
 * VIRTUAL GROUND FIXTURE
 Eota out vcm_src vcm_src vg 1000

@@ -19,14 +19,9 @@ Vp1 p1 0 {vdd}
 Vp1d p1d 0 {vdd}
 Vp2 p2 0 0
 Vp2d p2d 0 0
-Ep1b p1b 0 vdd p1 1
-Ep1db p1db 0 vdd p1d 1
-Ep2b p2b 0 vdd p2 1
-Ep2db p2db 0 vdd p2d 1
 
 * BIT, RESET AND TEST MODE
 Vbit bit 0 0
-Ebitb bitb 0 vdd bit 1
 Vrstb rstb 0 0
 Vtms tm_short 0 0
 Vtmc tm_cal 0 0
@@ -34,7 +29,8 @@ Vtmp tm_pol 0 0
 
 * DUT
 * The reset switch stays closed and gives out its DC path.
-Xdut vin vcm vrefp vrefn vcm out p1 p1b p1d p1db p2 p2b p2d p2db bit bitb rstb tm_short tm_cal tm_pol vdd 0 sc_int1
+Xdec p1d p2d bit rstb tm_short tm_cal tm_pol en_in enb_in en_cm123 enb_cm123 en_cm4 enb_cm4 en_rp123 enb_rp123 en_rn123 enb_rn123 en_rp4 enb_rp4 en_rn4 enb_rn4 rst dbit dbitb vdd 0 decode1
+Xdut vin vcm vrefp vrefn vcm out p1 p2 en_in enb_in en_cm123 enb_cm123 en_cm4 enb_cm4 en_rp123 enb_rp123 en_rn123 enb_rn123 en_rp4 enb_rp4 en_rn4 enb_rn4 rst rstb vdd 0 sc_int1
 
 .control
 save v(xdut.b123) v(xdut.top) v(vcm)

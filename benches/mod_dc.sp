@@ -4,7 +4,7 @@
 .include $ROOT/benches/modulator.inc
 
 .control
-let treset = 2.2 * 976.6e-9
+let treset = 2 * 976.6e-9 + 2e-9
 let tstop = treset + 258 * 976.6e-9
 save v(clk) v(rstb) v(dout) v(vdd) i(vdd)
 tran 50n $&tstop

@@ -4,7 +4,7 @@
 
 .param vref = 0.5
 .param period = 976.6n
-.param treset = {2.2 * period}
+.param treset = {2 * period + 2n}
 
 * SUPPLY AND REFERENCES
 Vdd vdd 0 {vdd}
@@ -24,7 +24,7 @@ Vclk_src nclk 0 pulse(0 {vdd} {period / 2} 1n 1n {period / 2 - 1n} {period})
 Rclk nclk clk 50
 
 * TEST-MODE LINES
-* The reset is released in p2 so that the first whole clock after it is counted.
+* RSTB rises 2 ns after the falling edge of CLK, as the controller drives it, so the first p2 after release already integrates.
 Vrstb_src nrstb 0 pwl(0 0 {treset} 0 {treset + 1n} {vdd})
 Rrstb nrstb rstb 1k
 Vshort_src nshort 0 {tm_short * vdd}

@@ -25,6 +25,20 @@ XCi1 out nvg sky130_fd_pr__cap_mim_m3_1 w=31.4 l=31.4
 XCs1 nvg 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 Rvg nvg 0 1e9
 
+* P2 CLOSED LOOP
+* A second copy with its own bias sits in integrator 1's p2 network (Ci1 from out to vg, Cs1 from vg to a quiet plate).
+* Its -3 dB bandwidth is the noise bandwidth that folds the white noise into the band. The switches are left out.
+Vcmp2 ncmp2 0 {vdd/2} ac 1
+Rcmp2 ncmp2 inp2 50
+Xbias2 ibn2 ib2b vdd 0 ibias
+XMload2b ib2b ib2b 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xp2 inp2 vg2 out2 ibn2 vdd 0 ota
+Lp2 out2 vg2 1e9
+XCi1p2 out2 vg2 sky130_fd_pr__cap_mim_m3_1 w=31.4 l=31.4
+XCs1p2 vg2 plate2 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+Vplate2 nplate2 0 {vdd/2}
+Rplate2 nplate2 plate2 50
+
 .control
 op
 let vds_pair_mv = 1000 * (v(xdut.d2) - v(xdut.tail))
@@ -40,15 +54,22 @@ ac dec 20 0.01 1e9
 let gain = vdb(out) - vdb(inn)
 meas ac dc_gain_db find gain at=0.1
 meas ac ugf_hz when gain=0
+let closed = vdb(out2) - vdb(inp2)
+let closed_mid_db = -1e3
+let closed_bw_hz = -1
+meas ac closed_mid_db find closed at=1e3
+let closed_3db = closed_mid_db - 3
+meas ac closed_bw_hz when closed=closed_3db cross=last
+set closed_bw = $&closed_bw_hz
 
 * SWING POINTS
 * The output sits at inn - vshift, so a negative shift gives the high point.
-alter vshift dc=-0.69
+alter vshift dc=-0.68
 ac dec 5 0.01 10
 let gain_hi = vdb(out) - vdb(inn)
 meas ac gain_high_db find gain_hi at=0.1
 
-alter vshift dc=0.69
+alter vshift dc=0.68
 ac dec 5 0.01 10
 let gain_lo = vdb(out) - vdb(inn)
 meas ac gain_low_db find gain_lo at=0.1
@@ -60,5 +81,14 @@ noise v(out) vac dec 20 15.6 2k
 * The integrated noise plot holds rms volts.
 let noise_in_uv = 1e6 * inoise_total
 print noise_in_uv
+
+* WHITE NOISE, FOLDED
+* The density is the rms average over 100 kHz to 1 MHz, a decade above the flicker corner.
+noise v(out) vac lin 91 100k 1meg
+setplot previous
+let white_nv = 1e9 * sqrt(mean(inoise_spectrum^2))
+let folded_uv = 1e6 * sqrt(pi / 2 * $closed_bw * (white_nv * 1e-9)^2 / 256)
+let closed_bw_mhz = $closed_bw / 1e6
+print white_nv closed_bw_mhz folded_uv
 .endc
 .end

@@ -1,6 +1,6 @@
 * Two-phase non-overlapping clock with delayed phases
 
-.subckt clockgen clk p1 p1b p1d p1db p2 p2b p2d p2db vdd vss
+.subckt clockgen clk p1 p1d p2 p2d vdd vss
 
 * CLOCK INVERTER
 XI0n clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
@@ -19,17 +19,12 @@ XN2c nand2 clkb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 
 XN2d nand2 fb1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * PHASE 1 DRIVE
-XA1n ph1 nand1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ drives both output paths and the delay line
+XA1n ph1 nand1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ drives the output path and the delay line
 XA1p ph1 nand1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XB1n ph1n ph1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ predriver, fanout 2
+XB1n ph1n ph1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ predriver
 XB1p ph1n ph1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* The always-on gate stands in for the inverter of the true path, so p1 and p1b leave together.
-XT1n ph1 vdd ph1t vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ matches XB1n
-XT1p ph1 vss ph1t vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XO1n p1 ph1n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ 150 fF, 1.5 ns edges in ss
+XO1n p1 ph1n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XO1p p1 ph1n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XO2n p1b ph1t vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XO2p p1b ph1t vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * PHASE 1 DELAY LINE
 XD1n dl1a ph1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ sets the p1d lag
@@ -42,14 +37,10 @@ XD4n ph1d dl1c vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0
 XD4p ph1d dl1c vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * PHASE 1 DELAYED DRIVE
-XB3n ph1dn ph1d vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ predriver, fanout 2
+XB3n ph1dn ph1d vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ predriver
 XB3p ph1dn ph1d vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XT3n ph1d vdd ph1dt vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XT3p ph1d vss ph1dt vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XO3n p1d ph1dn vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ 300 fF, 1.5 ns edges in ss
+XO3n p1d ph1dn vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ bottom-plate gates, the larger load
 XO3p p1d ph1dn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XO4n p1db ph1dt vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XO4p p1db ph1dt vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * PHASE 1 FEEDBACK
 * Sense the loaded p1d pin itself, so phase 2 waits for the slowest bottom-plate gate.
@@ -65,12 +56,8 @@ XA2n ph2 nand2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0
 XA2p ph2 nand2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XB5n ph2n ph2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XB5p ph2n ph2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XT5n ph2 vdd ph2t vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XT5p ph2 vss ph2t vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XO5n p2 ph2n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XO5p p2 ph2n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XO6n p2b ph2t vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XO6p p2b ph2t vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * PHASE 2 DELAY LINE
 XD5n dl2a ph2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -85,12 +72,8 @@ XD8p ph2d dl2c vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 p
 * PHASE 2 DELAYED DRIVE
 XB7n ph2dn ph2d vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XB7p ph2dn ph2d vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XT7n ph2d vdd ph2dt vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XT7p ph2d vss ph2dt vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XO7n p2d ph2dn vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XO7p p2d ph2dn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XO8n p2db ph2dt vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XO8p p2db ph2dt vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * PHASE 2 FEEDBACK
 XF5n fb2a p2d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -109,34 +92,26 @@ Cw5 nand2 vss 3f
 Cw6 n2s vss 1f
 Cw7 ph1 vss 5f
 Cw8 ph1n vss 3f
-Cw9 ph1t vss 3f
-Cw10 dl1a vss 2f
-Cw11 dl1b vss 2f
-Cw12 dl1c vss 2f
-Cw13 ph1d vss 3f
-Cw14 ph1dn vss 3f
-Cw15 ph1dt vss 3f
-Cw16 fb1a vss 2f
-Cw17 fb1b vss 2f
-Cw18 fb1 vss 5f
-Cw19 ph2 vss 5f
-Cw20 ph2n vss 3f
-Cw21 ph2t vss 3f
-Cw22 dl2a vss 2f
-Cw23 dl2b vss 2f
-Cw24 dl2c vss 2f
-Cw25 ph2d vss 3f
-Cw26 ph2dn vss 3f
-Cw27 ph2dt vss 3f
-Cw28 fb2a vss 2f
-Cw29 fb2b vss 2f
-Cw30 fb2 vss 5f
-Cw31 p1 vss 10f
-Cw32 p1b vss 10f
-Cw33 p1d vss 10f
-Cw34 p1db vss 10f
-Cw35 p2 vss 10f
-Cw36 p2b vss 10f
-Cw37 p2d vss 10f
-Cw38 p2db vss 10f
+Cw9 dl1a vss 2f
+Cw10 dl1b vss 2f
+Cw11 dl1c vss 2f
+Cw12 ph1d vss 3f
+Cw13 ph1dn vss 3f
+Cw14 fb1a vss 2f
+Cw15 fb1b vss 2f
+Cw16 fb1 vss 5f
+Cw17 ph2 vss 5f
+Cw18 ph2n vss 3f
+Cw19 dl2a vss 2f
+Cw20 dl2b vss 2f
+Cw21 dl2c vss 2f
+Cw22 ph2d vss 3f
+Cw23 ph2dn vss 3f
+Cw24 fb2a vss 2f
+Cw25 fb2b vss 2f
+Cw26 fb2 vss 5f
+Cw27 p1 vss 10f
+Cw28 p1d vss 10f
+Cw29 p2 vss 10f
+Cw30 p2d vss 10f
 .ends clockgen

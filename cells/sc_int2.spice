@@ -1,6 +1,6 @@
 * Second integrator sampling network
 
-.subckt sc_int2 vin vcm vrefp vrefn vg out p1 p1b p1d p1db p2 p2b p2d p2db bit bitb rstb vdd vss
+.subckt sc_int2 vin vcm vrefp vrefn vg out p1 p1d p2 p2d bit bitb rstb vdd vss
 
 * CAPACITORS
 XCs1 top bot sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03  $ 250 fF
@@ -9,7 +9,7 @@ XCi2 vg out sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03  $ second unit
 
 * TOP-PLATE SWITCHES
 XMT1 top p1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ same as p2 switch
-XMT2 top p2 vg vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ 16 ns at ss, 1.18 V step
+XMT2 top p2 vg vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * BOTTOM-PLATE SWITCHES
 * vin swings 0.13 V to vdd - 0.13 V, so both halves are needed.
@@ -55,23 +55,19 @@ Cw6 vcm vss 3f
 Cw7 vrefp vss 3f
 Cw8 vrefn vss 3f
 Cw9 p1 vss 2f
-Cw10 p1b vss 1f  $ not used
-Cw11 p1d vss 2f
-Cw12 p1db vss 1f  $ not used
-Cw13 p2 vss 2f
-Cw14 p2b vss 1f  $ not used
-Cw15 p2d vss 2f
-Cw16 p2db vss 1f  $ not used
-Cw17 bit vss 2f
-Cw18 bitb vss 2f
-Cw19 rstb vss 2f
-Cw20 rst vss 2f
-Cw21 en_in vss 2f
-Cw22 enb_in vss 2f
-Cw23 en_rp vss 2f
-Cw24 enb_rp vss 2f
-Cw25 en_rn vss 2f
-Cw26 enb_rn vss 2f
-Cw27 d1_1 vss 0.5f
-Cw28 d2_1 vss 0.5f
+Cw10 p1d vss 2f
+Cw11 p2 vss 2f
+Cw12 p2d vss 2f
+Cw13 bit vss 2f
+Cw14 bitb vss 2f
+Cw15 rstb vss 2f
+Cw16 rst vss 2f
+Cw17 en_in vss 2f
+Cw18 enb_in vss 2f
+Cw19 en_rp vss 2f
+Cw20 enb_rp vss 2f
+Cw21 en_rn vss 2f
+Cw22 enb_rn vss 2f
+Cw23 d1_1 vss 0.5f
+Cw24 d2_1 vss 0.5f
 .ends sc_int2

@@ -78,8 +78,8 @@ def value_at(time, rows, column, when):
     return rows[lo][column], rows[lo]["vdd"]
 
 
-def ones_count(time, rows, clocks=CLOCKS):
-    """Count ones in dout, sampled in the middle of each p2 (CLK low).
+def counted_bits(time, rows, clocks=CLOCKS):
+    """Bits of dout, sampled in the middle of each p2 (CLK low).
 
     The first counted clock is the first rising CLK edge after RSTB rises.
     """
@@ -91,15 +91,29 @@ def ones_count(time, rows, clocks=CLOCKS):
     if len(rises) < clocks + 1:
         raise WaveformError(f"only {max(len(rises) - 1, 0)} whole clocks after reset, {clocks} needed")
 
-    ones = 0
+    bits = []
     for k in range(clocks):
         fall = [t for t in falls if rises[k] < t < rises[k + 1]]
         if len(fall) != 1:
             raise WaveformError(f"clock {k}: {len(fall)} falling edges between rising edges")
         middle = (fall[0] + rises[k + 1]) / 2
         level, vdd = value_at(time, rows, "dout", middle)
-        ones += level >= vdd / 2
-    return ones
+        bits.append(int(level >= vdd / 2))
+    return bits
+
+
+def ones_count(time, rows, clocks=CLOCKS):
+    return sum(counted_bits(time, rows, clocks))
+
+
+def first_bits(bits, count=8):
+    """The first counted bits as one integer, the first bit as its most significant."""
+    if len(bits) < count:
+        raise WaveformError(f"only {len(bits)} bits, {count} needed")
+    value = 0
+    for bit in bits[:count]:
+        value = 2 * value + bit
+    return value
 
 
 def analysis_seconds(log_path):
@@ -114,7 +128,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="ones count of a transistor run")
     parser.add_argument("--xin", type=float, help="input as a fraction of Vref")
     parser.add_argument("--zero", action="store_true", help="print the zero-code distance from 128")
-    parser.add_argument("--cpu", action="store_true", help="print the analysis time from run.log")
+    parser.add_argument("--analysis-time", action="store_true", help="print the analysis time from run.log")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args(argv)
     if args.xin is None and not args.zero:
@@ -122,14 +136,17 @@ def main(argv=None):
 
     try:
         time, rows = read_waveform(os.path.join(args.dir, "bits.txt"))
-        ones = ones_count(time, rows)
+        bits = counted_bits(time, rows)
+        ones = sum(bits)
         print(f"ones = {ones}")
+        print(f"first eight bits: {''.join(str(bit) for bit in bits[:8])}")
+        print(f"first_bits = {first_bits(bits)}")
         if args.xin is not None:
             print(f"count_error = {abs(ones - CLOCKS / 2 * (1 + args.xin)):g}")
         if args.zero:
             print(f"zero_error_lsb = {abs(ones - CLOCKS / 2):g}")
-        if args.cpu:
-            print(f"cpu_s = {analysis_seconds(os.path.join(args.dir, 'run.log')):g}")
+        if args.analysis_time:
+            print(f"analysis_s = {analysis_seconds(os.path.join(args.dir, 'run.log')):g}")
     except (WaveformError, OSError) as error:
         print(f"count: {error}", file=sys.stderr)
         return 2

@@ -104,9 +104,27 @@ def test_short_record_fails(tmp_path, capsys):
     assert "whole clocks" in capsys.readouterr().err
 
 
-def test_cpu_time_needs_the_log(tmp_path, capsys):
+def test_analysis_time_needs_the_log(tmp_path, capsys):
     write_stream(tmp_path / "bits.txt", first_order_bits(0.0, 256))
-    assert run(tmp_path, "--xin", "0", "--cpu") == 2
+    assert run(tmp_path, "--xin", "0", "--analysis-time") == 2
     (tmp_path / "run.log").write_text("Total analysis time (seconds) = 61.5\n")
-    assert run(tmp_path, "--xin", "0", "--cpu") == 0
-    assert "cpu_s = 61.5" in capsys.readouterr().out
+    assert run(tmp_path, "--xin", "0", "--analysis-time") == 0
+    assert "analysis_s = 61.5" in capsys.readouterr().out
+
+
+def test_first_bits_keep_their_order(tmp_path, capsys):
+    bits = [True, False, False, False, False, False, True, True] + [False] * 248
+    write_stream(tmp_path / "bits.txt", bits)
+    assert run(tmp_path, "--xin", "0") == 0
+    out = capsys.readouterr().out
+    assert "first eight bits: 10000011" in out
+    assert "first_bits = 131" in out
+    reversed_bits = bits[7::-1] + bits[8:]
+    write_stream(tmp_path / "bits.txt", reversed_bits)
+    run(tmp_path, "--xin", "0")
+    assert "first_bits = 193" in capsys.readouterr().out
+
+
+def test_first_bits_need_eight():
+    with pytest.raises(count.WaveformError):
+        count.first_bits([1, 0, 1])

@@ -1,6 +1,6 @@
-* Second integrator: sc_int2 around an ota
+* Second integrator: sc_int2 around an ota2
 
-.subckt integrator2 vin vcm vrefp vrefn out p1 p1b p1d p1db p2 p2b p2d p2db bit bitb rstb ibn vdd vss
-Xsc vin vcm vrefp vrefn vg out p1 p1b p1d p1db p2 p2b p2d p2db bit bitb rstb vdd vss sc_int2
-Xota vcm vg out ibn vdd vss ota
+.subckt integrator2 vin vcm vrefp vrefn out p1 p1d p2 p2d bit bitb rstb ibn vdd vss
+Xsc vin vcm vrefp vrefn vg out p1 p1d p2 p2d bit bitb rstb vdd vss sc_int2
+Xota vcm vg out ibn vdd vss ota2
 .ends integrator2

@@ -1,0 +1,34 @@
+# First OTA noise budget
+
+The in-band noise of the modulator is the sum of four powers: kT/C of both phases, 2kT/(Cs1 OSR) with Cs1 = 1 pF and OSR = 256, the OTA's in-band `.noise` figure, the OTA's white noise folded from its closed-loop bandwidth, and the quantization noise of the ideal loop (1.9 uV). The folded term is (pi/2) fc S^2 / OSR, where S is the OTA's input-referred white density and fc is the -3 dB bandwidth of the OTA in integrator 1's p2 network.
+
+ota_ac prints every OTA figure: `noise_in_uv` (15.6 Hz to 2 kHz), `white_nv` (rms average from 100 kHz to 1 MHz), `closed_bw_mhz` (a second copy of the OTA with Ci1 and Cs1 around it, switches left out) and `folded_uv`. The closed-loop bandwidth lies 3 to 13 % below int1_loop's p2 crossover at VCM.
+
+## Budget per corner
+
+Figures are in uV rms. kT/C is computed at each corner's temperature, and the SNDR is for a -6 dBFS signal of 177 mV rms.
+
+| Corner | kT/C | OTA in-band (ota_ac) | OTA folded white (ota_ac) | Quantization | Total | SNDR (dB) |
+|---|---|---|---|---|---|---|
+| tt_1v80_27 | 5.69 | 3.85 | 2.53 | 1.9 | 7.56 | 87.4 |
+| ss_1v62_m40 | 5.01 | 3.52 | 2.01 | 1.9 | 6.72 | 88.4 |
+| ff_1v98_85 | 6.22 | 4.05 | 3.03 | 1.9 | 8.24 | 86.6 |
+| ff_1v62_85 | 6.22 | 4.05 | 3.05 | 1.9 | 8.24 | 86.6 |
+| fs_1v98_85 | 6.22 | 3.96 | 3.04 | 1.9 | 8.19 | 86.7 |
+
+The OTA terms together are 4.61, 4.05, 5.06, 5.07 and 4.99 uV in the order of the table, so the 4.5 uV aim is met only at ss_1v62_m40. The white densities behind the folded terms are 17.7, 15.3, 19.3, 19.5 and 19.1 nV/sqrt(Hz), and the closed-loop bandwidths 3.33, 2.80, 4.05, 4.01 and 4.12 MHz.
+
+## Attempts
+
+The folded term goes as beta kT/Cc, so only the Miller capacitor (with the current to keep its speed) lowers it. The mirror's flicker term falls with its area, and the mirror pole, which must stay at 15 or more times the p1 crossover, bounds that area for a given current. Each attempt below was run through ota_ac and int1_loop at ff_1v62_85. For the first three, the white density was taken from the integrated noise over the same decade, which reads about 6 % above the rms average that ota_ac now prints, and the folded term uses int1_loop's p2 crossover.
+
+| Attempt | Tail, Cc, mirror | In-band | White (nV/sqrt(Hz)) | p2 crossover (MHz) | Folded | OTA terms |
+|---|---|---|---|---|---|---|
+| First cut | 4 units, 2 pF, 6/1.5 um | 5.04 | 33.6 | 3.98 | 5.25 | 7.3 |
+| 1 | 8 units, 4 pF, 60/1 um | 5.30 | 29.1 | 2.79 | 3.81 | 6.5 |
+| 2 | 16 units, 8 pF, 120/1 um | 3.75 | 21.0 | 2.59 | 2.64 | 4.6 |
+| 3, built | 16 units, 6 pF, 100/0.85 um | 4.05 | 19.5 | 3.37 | 3.05 | 5.1 |
+
+Attempt 2 came nearest, but it dropped the p2 crossover to 2.3 MHz at ss_1v62_m40, its gain at fs_1v98_85 was 62.8 dB, and its mirror pole (estimated as gm3 over twice M3's gate capacitance plus 15 fF) was only 12 times the p1 crossover at ff_1v98_85. The built attempt keeps the first cut's bandwidth (2.95 to 4.21 MHz in p2) and gives the best figure at 4.05 uV (ss_1v62_m40) and the worst at 5.07 uV (ff_1v62_85).
+
+Further levers are a larger Cs1, which lowers kT/C and the OTA terms referred to the input together, and more first-stage current with a larger Miller capacitor, which the 110 uA supply budget still allows.
