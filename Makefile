@@ -1,34 +1,58 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
+MAGIC ?= magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG := signoff/hibmon.toml
 CASES := signoff/hibmon_cases.toml
+DRAWN := ota sc_int1
 CORNER ?= tt_1v80_27
 BENCHES := ota_ac int1_loop int2_loop ota_offset ibias_startup testmode_zero
-CASE_BENCHES := clock_gap comparator_decide switch_settle input_track
+CASE_BENCHES := clock_gap comparator_decide comparator_offset switch_settle input_track decode_step int2_settle
 
-.PHONY: typ corner mc test pytest signoff
+.PHONY: typ corner mc mc-zero crossings gds layout test pytest signoff
 
 # ONES COUNT AT THE TYPICAL CORNER
-typ:
+typ: gds
 	@mkdir -p build
 	$(SIGNOFF) sim $(CONFIG) mod_dc --corner tt_1v80_27 --at xin=-0.5,0,0.5 | tee build/typ.txt
 	@grep -o 'xin=[-0-9.]*: .*ones=[0-9]*' build/typ.txt | sed 's/: .*ones=/ ones = /'
 
 # EVERY BENCH AT ONE CORNER
-corner:
+corner: gds
 	@mkdir -p build
 	for bench in $(BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
 	for bench in $(CASE_BENCHES); do $(SIGNOFF) sim $(CASES) $$bench --corner $(CORNER) || exit 1; done
 	$(SIGNOFF) sim $(CONFIG) mod_dc --corner $(CORNER) --at xin=-0.5,0,0.5
 
 # MISMATCH SET
-mc:
+mc: gds
 	$(SIGNOFF) sim $(CONFIG) ota_offset --corner tt_1v80_27 --samples 30
+
+# ZERO CODE OVER EIGHT SEEDS, OUTSIDE CI
+mc-zero: gds
+	@mkdir -p build
+	$(SIGNOFF) sim $(CONFIG) testmode_zero --corner tt_1v80_27 --samples 8 | tee build/mc_zero.txt
+
+# CROSSING CORNERS, OUTSIDE CI
+crossings: gds
+	@mkdir -p build
+	$(PYTHON) -m hibmon.crossings $(CASES) build/crossings.toml
+	-$(SIGNOFF) run build/crossings.toml | tee build/crossings.txt
+
+# LAYOUT
+gds:
+	@mkdir -p build/gds
+	for cell in $(DRAWN); do $(MAGIC) layout/$$cell.tcl > build/gds/$$cell.log 2>&1 || { cat build/gds/$$cell.log; exit 1; }; test -s build/gds/$$cell.gds || exit 1; done
+
+layout: gds
+	$(SIGNOFF) run signoff/ota.toml
+	$(SIGNOFF) run signoff/sc_int1.toml
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: gds
+	$(SIGNOFF) run signoff/ota.toml
+	$(SIGNOFF) run signoff/sc_int1.toml
 	$(SIGNOFF) run $(CONFIG)
 	$(SIGNOFF) run $(CASES)
 

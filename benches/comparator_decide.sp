@@ -38,26 +38,14 @@ Cq q 0 100f
 Cqb qb 0 100f
 
 * KICKBACK
-* A second comparator reads the output of the second integrator, held in p1 with its loop closed at DC by the inductor.
-Vddk vddk 0 {vdd}
-Vkcm kick_cm_src 0 {vdd/2}
-Rcm kick_cm_src kick_vcm 50
-Vkrp kick_rp_src 0 {vdd/2+0.5}
-Rkrp kick_rp_src kick_vrefp 50
-Vkrn kick_rn_src 0 {vdd/2-0.5}
-Rkrn kick_rn_src kick_vrefn 50
-Vkp1 kick_p1 0 {vdd}
-Vkp2 kick_p2 0 0
-Vkbit kick_bit 0 0
-Vkbitb kick_bitb 0 {vdd}
-Vkrstb kick_rstb 0 {vdd}
-Xkbias kick_ib1 kick_ib2 vddk 0 ibias
-XMkload kick_ib1 kick_ib1 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xksc kick_vcm kick_vcm kick_vrefp kick_vrefn kick_vg v2 kick_p1 kick_p1 kick_p2 kick_p2 kick_bit kick_bitb kick_rstb vddk 0 sc_int2
-Xkota kick_vcm kick_vg v2 kick_ib2 vddk 0 ota2
-Lkick v2 kick_shift 1e9
-Vkshift kick_shift kick_vg 0.05
-Xkcomp v2 kick_vcm clk kq kqb vddk 0 comparator
+* A second comparator reads a source like the second integrator's output in p1: 2.2 kohm, about 1/gm6 of ota2
+* at its bias, and the 500 fF of Ci2. It sits 50 mV above VCM.
+Vkick kick_src 0 {vdd/2+0.05}
+Rkick kick_src v2 2.2k
+XCkick v2 0 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
+Vkref kick_ref_src 0 {vdd/2}
+Rkref kick_ref_src kick_ref 50
+Xkcomp v2 kick_ref clk kq kqb vdd 0 comparator
 Ckq kq 0 100f
 Ckqb kqb 0 100f
 
@@ -65,7 +53,7 @@ Ckqb kqb 0 100f
 .nodeset v(xdut.lq)=0 v(xdut.lqb)={vdd} v(xkcomp.lq)=0 v(xkcomp.lqb)={vdd}
 
 .control
-save vdd clk inp inn q qb v2 kick_vcm vdd#branch
+save vdd clk inp inn q qb v2 vdd#branch
 
 * Keep the step at 0.05 ns. At 0.5 ns the latch resolved the wrong way even at 50 mV in ss.
 tran 0.05n 13.7u 0 0.05n

@@ -1,5 +1,10 @@
 * switch_settle: first-integrator p2 transfer with the real OTA and clock phases, residual against step size
 
+.param period = 976.6n
+.param hold = 2u
+.param cycle = {period + hold}
+.param t0 = 20n
+
 * SUPPLIES AND REFERENCES
 Vdd vdd 0 {vdd}
 Vcm vcm_src 0 {vdd/2}
@@ -10,64 +15,39 @@ Vrn vrn_src 0 {vdd/2-0.5}
 Rrn vrn_src vrefn 50
 Vlow low 0 0
 
-* STEP TABLE
-* Output steps of -a then +a for a = 0.05, 0.15, 0.3 and 0.45 V, each pair once with a normal p2 and once with a p2 of 4 us.
-* The long p2 gives the settled step, and the normal one is compared with it.
 * CLOCK
-Vclk clk_src 0 pwl(
-+ 0 0   100.0n 0   101.0n {vdd}   588.3n {vdd}
-+ 589.3n 0   1076.6n 0   1077.6n {vdd}   1564.9n {vdd}
-+ 1565.9n 0   2053.2n 0   2054.2n {vdd}   2541.5n {vdd}
-+ 2542.5n 0   3029.8n 0   3030.8n {vdd}   3518.1n {vdd}
-+ 3519.1n 0   4006.4n 0   4007.4n {vdd}   4494.7n {vdd}
-+ 4495.7n 0   4983.0n 0   4984.0n {vdd}   5471.3n {vdd}
-+ 5472.3n 0   9471.3n 0   9472.3n {vdd}   9959.6n {vdd}
-+ 9960.6n 0   13959.6n 0   13960.6n {vdd}   14447.9n {vdd}
-+ 14448.9n 0   14936.2n 0   14937.2n {vdd}   15424.5n {vdd}
-+ 15425.5n 0   15912.8n 0   15913.8n {vdd}   16401.1n {vdd}
-+ 16402.1n 0   20401.1n 0   20402.1n {vdd}   20889.4n {vdd}
-+ 20890.4n 0   24889.4n 0   24890.4n {vdd}   25377.7n {vdd}
-+ 25378.7n 0   25866.0n 0   25867.0n {vdd}   26354.3n {vdd}
-+ 26355.3n 0   26842.6n 0   26843.6n {vdd}   27330.9n {vdd}
-+ 27331.9n 0   31330.9n 0   31331.9n {vdd}   31819.2n {vdd}
-+ 31820.2n 0   35819.2n 0   35820.2n {vdd}   36307.5n {vdd}
-+ 36308.5n 0   36795.8n 0   36796.8n {vdd}   37284.1n {vdd}
-+ 37285.1n 0   37772.4n 0   37773.4n {vdd}   38260.7n {vdd}
-+ 38261.7n 0   42260.7n 0   42261.7n {vdd}   42749.0n {vdd}
-+ 42750.0n 0 )
+* Every p2 is held 2 us past its normal end, so the settled step is read at the end of the same transfer.
+Vclk clk_src 0 pulse(0 {vdd} {t0} 1n 1n {period/2 - 1n} {cycle})
 Rclk clk_src clk 50
 
-* INPUT
-Vin vin_src 0 pwl(
-+ 0 {vdd/2}   50.0n {vdd/2+0.00}   51.0n {vdd/2+0.00}   832.4n {vdd/2+0.00}
-+ 833.4n {vdd/2+0.00}   1809.0n {vdd/2+0.00}   1810.0n {vdd/2+0.00}   2785.7n {vdd/2+0.00}
-+ 2786.7n {vdd/2+0.40}   3762.3n {vdd/2+0.40}   3763.3n {vdd/2-0.40}   4738.9n {vdd/2-0.40}
-+ 4739.9n {vdd/2+0.40}   9227.2n {vdd/2+0.40}   9228.2n {vdd/2-0.40}   13715.5n {vdd/2-0.40}
-+ 13716.5n {vdd/2+0.20}   14692.0n {vdd/2+0.20}   14693.0n {vdd/2-0.20}   15668.6n {vdd/2-0.20}
-+ 15669.6n {vdd/2+0.20}   20156.9n {vdd/2+0.20}   20157.9n {vdd/2-0.20}   24645.2n {vdd/2-0.20}
-+ 24646.2n {vdd/2-0.10}   25621.8n {vdd/2-0.10}   25622.8n {vdd/2+0.10}   26598.4n {vdd/2+0.10}
-+ 26599.4n {vdd/2-0.10}   31086.7n {vdd/2-0.10}   31087.7n {vdd/2+0.10}   35575.0n {vdd/2+0.10}
-+ 35576.0n {vdd/2-0.40}   36551.7n {vdd/2-0.40}   36552.7n {vdd/2+0.40}   37528.3n {vdd/2+0.40}
-+ 37529.3n {vdd/2-0.40}   42016.6n {vdd/2-0.40}   42017.6n {vdd/2+0.40} )
-Rin vin_src vin 50
-
-* BIT
-Vbit bit_src 0 pwl(
-+ 0 0   344.1n {0*vdd}   345.1n {0*vdd}   1320.8n {0*vdd}
-+ 1321.8n {0*vdd}   2297.3n {0*vdd}   2298.3n {0*vdd}   3274.0n {0*vdd}
-+ 3275.0n {1*vdd}   4250.6n {1*vdd}   4251.6n {0*vdd}   5227.2n {0*vdd}
-+ 5228.2n {1*vdd}   9715.5n {1*vdd}   9716.5n {0*vdd}   14203.8n {0*vdd}
-+ 14204.8n {1*vdd}   15180.3n {1*vdd}   15181.3n {0*vdd}   16156.9n {0*vdd}
-+ 16157.9n {1*vdd}   20645.2n {1*vdd}   20646.2n {0*vdd}   25133.5n {0*vdd}
-+ 25134.5n {1*vdd}   26110.1n {1*vdd}   26111.1n {0*vdd}   27086.7n {0*vdd}
-+ 27087.7n {1*vdd}   31575.0n {1*vdd}   31576.0n {0*vdd}   36063.3n {0*vdd}
-+ 36064.3n {1*vdd}   37040.0n {1*vdd}   37041.0n {0*vdd}   38016.6n {0*vdd}
-+ 38017.6n {1*vdd}   42504.9n {1*vdd}   42505.9n {0*vdd} )
-Rbit bit_src bit 1k
-
 * RESET
-Vrstb rstb_src 0 pwl(0 0 2543.5n 0 2544.5n {vdd})
+* Released at the start of the p2 of clock 1, whose transfer has the forced bit and is not measured.
+Vrstb rstb_src 0 pwl(0 0 {t0 + cycle + period/2 + 2n} 0 {t0 + cycle + period/2 + 3n} {vdd})
 Rrstb rstb_src rstb 1k
+
+* STEP TABLE
+* Clock 1 takes vin = vcm - 0.5 against VREFN, a step of zero. Clocks 2 to 9 step the output by -a then +a for a = 0.05, 0.15, 0.3 and 0.45 V, with Cs1/Ci1 = 0.5.
+* A falling step takes VREFP (bit high) with vin = vcm + 0.5 - 2a, a rising one VREFN with vin = vcm - 0.5 + 2a.
+Vin vin_src 0 pwl(0 {vdd/2 - 0.5}
++ {t0 + 2*cycle - 200n} {vdd/2 - 0.5} {t0 + 2*cycle - 199n} {vdd/2 + 0.4}
++ {t0 + 3*cycle - 200n} {vdd/2 + 0.4} {t0 + 3*cycle - 199n} {vdd/2 - 0.4}
++ {t0 + 4*cycle - 200n} {vdd/2 - 0.4} {t0 + 4*cycle - 199n} {vdd/2 + 0.2}
++ {t0 + 5*cycle - 200n} {vdd/2 + 0.2} {t0 + 5*cycle - 199n} {vdd/2 - 0.2}
++ {t0 + 6*cycle - 200n} {vdd/2 - 0.2} {t0 + 6*cycle - 199n} {vdd/2 - 0.1}
++ {t0 + 7*cycle - 200n} {vdd/2 - 0.1} {t0 + 7*cycle - 199n} {vdd/2 + 0.1}
++ {t0 + 8*cycle - 200n} {vdd/2 + 0.1} {t0 + 8*cycle - 199n} {vdd/2 - 0.4}
++ {t0 + 9*cycle - 200n} {vdd/2 - 0.4} {t0 + 9*cycle - 199n} {vdd/2 + 0.4} )
+Rin vin_src vin 50
+Vbit bit_src 0 pwl(0 0
++ {t0 + 2*cycle + 200n} 0     {t0 + 2*cycle + 201n} {vdd}
++ {t0 + 3*cycle + 200n} {vdd} {t0 + 3*cycle + 201n} 0
++ {t0 + 4*cycle + 200n} 0     {t0 + 4*cycle + 201n} {vdd}
++ {t0 + 5*cycle + 200n} {vdd} {t0 + 5*cycle + 201n} 0
++ {t0 + 6*cycle + 200n} 0     {t0 + 6*cycle + 201n} {vdd}
++ {t0 + 7*cycle + 200n} {vdd} {t0 + 7*cycle + 201n} 0
++ {t0 + 8*cycle + 200n} 0     {t0 + 8*cycle + 201n} {vdd}
++ {t0 + 9*cycle + 200n} {vdd} {t0 + 9*cycle + 201n} 0 )
+Rbit bit_src bit 1k
 
 * FIRST INTEGRATOR
 Xclock clk p1 p1d p2 p2d vdd 0 clockgen
@@ -82,113 +62,67 @@ Xota2 vcm vg2 v2 ib2 vdd 0 ota2
 
 .control
 save v(out) v(vg) v(vcm) v(xsc1.top)
-tran 1n 46799.0n 0 2n
-
-* STEPS
-* Each step is out at the end of p2 less out at the end of p1, both taken 3 ns before the clock edge.
-let missing = 0
-let s0 = 1e9
-meas tran b0 find v(out) at=3515.1n
-meas tran e0 find v(out) at=4003.4n
-let s0 = e0 - b0
-let s1 = 1e9
-meas tran b1 find v(out) at=4491.7n
-meas tran e1 find v(out) at=4980.0n
-let s1 = e1 - b1
-let s2 = 1e9
-meas tran b2 find v(out) at=5468.3n
-meas tran e2 find v(out) at=9468.3n
-let s2 = e2 - b2
-let s3 = 1e9
-meas tran b3 find v(out) at=9956.6n
-meas tran e3 find v(out) at=13956.6n
-let s3 = e3 - b3
-let s4 = 1e9
-meas tran b4 find v(out) at=14444.9n
-meas tran e4 find v(out) at=14933.2n
-let s4 = e4 - b4
-let s5 = 1e9
-meas tran b5 find v(out) at=15421.5n
-meas tran e5 find v(out) at=15909.8n
-let s5 = e5 - b5
-let s6 = 1e9
-meas tran b6 find v(out) at=16398.1n
-meas tran e6 find v(out) at=20398.1n
-let s6 = e6 - b6
-let s7 = 1e9
-meas tran b7 find v(out) at=20886.4n
-meas tran e7 find v(out) at=24886.4n
-let s7 = e7 - b7
-let s8 = 1e9
-meas tran b8 find v(out) at=25374.7n
-meas tran e8 find v(out) at=25863.0n
-let s8 = e8 - b8
-let s9 = 1e9
-meas tran b9 find v(out) at=26351.3n
-meas tran e9 find v(out) at=26839.6n
-let s9 = e9 - b9
-let s10 = 1e9
-meas tran b10 find v(out) at=27327.9n
-meas tran e10 find v(out) at=31327.9n
-let s10 = e10 - b10
-let s11 = 1e9
-meas tran b11 find v(out) at=31816.2n
-meas tran e11 find v(out) at=35816.2n
-let s11 = e11 - b11
-let s12 = 1e9
-meas tran b12 find v(out) at=36304.5n
-meas tran e12 find v(out) at=36792.8n
-let s12 = e12 - b12
-let s13 = 1e9
-meas tran b13 find v(out) at=37281.1n
-meas tran e13 find v(out) at=37769.4n
-let s13 = e13 - b13
-let s14 = 1e9
-meas tran b14 find v(out) at=38257.7n
-meas tran e14 find v(out) at=42257.7n
-let s14 = e14 - b14
-let s15 = 1e9
-meas tran b15 find v(out) at=42746.0n
-meas tran e15 find v(out) at=46746.0n
-let s15 = e15 - b15
+let period = 976.6e-9
+let cycle = period + 2e-6
+let t0 = 20e-9
+let tstop = t0 + 10 * cycle
+tran 1n $&tstop 0 2n
 
 * RESIDUAL FRACTIONS
-* (normal - settled) / settled, for each size and sign
-let frac_down_0p05 = (s0 - s2) / s2
-let frac_up_0p05 = (s1 - s3) / s3
-let frac_down_0p15 = (s4 - s6) / s6
-let frac_up_0p15 = (s5 - s7) / s7
-let frac_down_0p3 = (s8 - s10) / s10
-let frac_up_0p3 = (s9 - s11) / s11
-let frac_down_0p45 = (s12 - s14) / s14
-let frac_up_0p45 = (s13 - s15) / s15
-print frac_down_0p05 frac_up_0p05 frac_down_0p15 frac_up_0p15 frac_down_0p3 frac_up_0p3 frac_down_0p45 frac_up_0p45
+* Each fraction is (step at the normal end of p2 - settled step) / settled step, all read 3 ns before a clock edge.
+let fracs = vector(8)
+let steps = vector(8)
+let k = 2
+while k le 9
+  let t_start = t0 + k * cycle + period / 2 - 3e-9
+  let t_normal = t0 + k * cycle + period - 3e-9
+  let t_settled = t0 + (k + 1) * cycle - 3e-9
+  let v_start = 1e9
+  let v_normal = 1e9
+  let v_settled = 1e9
+  meas tran v_start find v(out) at=$&t_start
+  meas tran v_normal find v(out) at=$&t_normal
+  meas tran v_settled find v(out) at=$&t_settled
+  let index = k - 2
+  let steps[index] = v_settled - v_start
+  let fracs[index] = (v_normal - v_settled) / (v_settled - v_start)
+  if abs(v_start) gt 10 | abs(v_normal) gt 10 | abs(v_settled) gt 10
+    let fracs[index] = 1e9
+  end
+  let k = k + 1
+end
+let step_mv = 1000 * steps
+let frac_ppm = 1e6 * fracs
+print step_mv frac_ppm
 
 * SPREAD
-let fracs = vector(8)
-let fracs[0] = frac_down_0p05
-let fracs[1] = frac_up_0p05
-let fracs[2] = frac_down_0p15
-let fracs[3] = frac_up_0p15
-let fracs[4] = frac_down_0p3
-let fracs[5] = frac_up_0p3
-let fracs[6] = frac_down_0p45
-let fracs[7] = frac_up_0p45
+* The steps must come out near their table values, or the fractions belong to other steps.
+let expected = vector(8)
+let expected[0] = -0.05
+let expected[1] = 0.05
+let expected[2] = -0.15
+let expected[3] = 0.15
+let expected[4] = -0.3
+let expected[5] = 0.3
+let expected[6] = -0.45
+let expected[7] = 0.45
+let step_error = vecmax(abs(steps - expected))
 let spread_ppm = 1e6 * (vecmax(fracs) - vecmin(fracs))
-let residual_ppm = 1e6 * max(abs(vecmax(fracs)), abs(vecmin(fracs)))
-if abs(s0) gt 1 | abs(s1) gt 1 | abs(s2) gt 1 | abs(s3) gt 1 | abs(s4) gt 1 | abs(s5) gt 1 | abs(s6) gt 1 | abs(s7) gt 1 | abs(s8) gt 1 | abs(s9) gt 1 | abs(s10) gt 1 | abs(s11) gt 1 | abs(s12) gt 1 | abs(s13) gt 1 | abs(s14) gt 1 | abs(s15) gt 1
+let residual_ppm = 1e6 * vecmax(abs(fracs))
+if step_error gt 0.02
   let spread_ppm = 1e9
   let residual_ppm = 1e9
 end
-print spread_ppm residual_ppm
+print step_error spread_ppm residual_ppm
 
 * TOP-PLATE EXCURSION
+let t_from = t0 + 2 * cycle
 let excursion = v(xsc1.top) - v(vcm)
-meas tran kick_high max excursion from=3000n
-meas tran kick_low min excursion from=3000n
+meas tran kick_high max excursion from=$&t_from
+meas tran kick_low min excursion from=$&t_from
 let kick_mv = 1000 * max(abs(kick_high), abs(kick_low))
-meas tran vg_high max v(vg) from=3000n
-meas tran vg_low min v(vg) from=3000n
+meas tran vg_high max v(vg) from=$&t_from
+meas tran vg_low min v(vg) from=$&t_from
 let vg_swing_mv = 1000 * (vg_high - vg_low)
 print kick_mv vg_swing_mv
 .endc

@@ -8,8 +8,8 @@ XCi1 vg out sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03  $ 500 fF, Cs/Ci = 0.5
 XCi2 vg out sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03  $ second unit
 
 * TOP-PLATE SWITCHES
-XMT1 top p1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ same as p2 switch
-XMT2 top p2 vg vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMT1 top p1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMT2 top p2 vg vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ wider takes a fixed charge each clock
 
 * BOTTOM-PLATE SWITCHES
 * vin swings 0.13 V to vdd - 0.13 V, so both halves are needed.

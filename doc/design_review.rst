@@ -28,8 +28,8 @@ Findings
    * - 3
      - The top-plate switches lose conductance in p2 at ss_1v62_m40.
      - major
-     - The switch is sized from switch_settle over its real excursion: 6 um in sc_int1 and 3 um in sc_int2 for at most 20 ns.
-     - switch_tau row of the project's own configuration, count_error at ss_1v62_m40.
+     - The switches are sized from switch_settle over their real excursion, now with the real OTA and phases (R2 below).
+     - switch_residual row of the project's own configuration, count_error at ss_1v62_m40.
    * - 4
      - Transmission gates with plain pfet_01v8 halves have a dead band near 0.93 V at ss, -40 C.
      - major
@@ -49,7 +49,7 @@ Findings
      - The CPU budget for CI did not close.
      - major
      - Whole-modulator benches save four nodes and the supply current, and print the analysis time.
-     - mod_dc cpu_s at tt_1v80_27 and ss_1v62_m40 in the README.
+     - mod_dc analysis_s in the README.
    * - 8
      - The gain word is not 192, and gain mode drives both integrators into the rails.
      - minor
@@ -84,3 +84,88 @@ Cases from the second review
      - The tester cannot know when WORD is valid or what a change of SEL does.
      - Rule for the controller: TEST low resets it, a synchronised change of SEL restarts it, and each polarity window begins with a reset. WORD is updated only when a window completes and is then held. The latency in clocks is given for each code.
      - Not built yet, pending with the controller.
+
+Review of the first cut
+-----------------------
+
+The first cut was reviewed from its netlists, its whole-modulator waveforms and runs of the short benches at eleven crossing corners. Each finding below has its failing case, and the first ten rows are the repairs made for them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in hibmon
+     - Covered by
+   * - R1
+     - At fs_1v98_85 the first OTA gives 54.3 dB because M4 leaves saturation (Vds 247 mV, Vdsat 253 mV), and its systematic offset is 6.2 mV there and 3.6 mV at ff_1v62_85. (W/L)6/(W/L)4 was 30 against about 4.
+     - major
+     - The mirror was widened toward M6's current density and the balance condition is met, with M6 left in weak inversion. The pair and the mirror got area for flicker noise.
+     - ota_gain at the locked corners, ota_gain_cases and ota_systematic_offset (at most 2 mV) in the project's own configuration, which has fs_1v98_85 as a fifth corner.
+   * - R2
+     - At ss_1v62_m40 the p2 virtual-ground switch of sc_int1 nearly closes under body effect while the top plate is kicked up to 0.68 V above VCM, and the transfer leaves 4e-4 to 1.1e-3 of the step, more for larger steps.
+     - major
+     - See the switch_settle note in doc/notes for the levers tried and the sizes kept.
+     - switch_settle, rebuilt with the real OTA, bias and clockgen phases, and the switch_residual row (spread of the residual fraction over eight steps of both signs, at most 200 ppm).
+   * - R3
+     - The second integrator reused the first OTA at half the bias, with a p2 crossover of 1.11 to 1.19 MHz and 5 to 7 % of the step left at ss_1v62_m40.
+     - major
+     - New leaf ota2 with its own Miller capacitor, nulling resistor and output stage.
+     - int2_pm over the swing, int2_crossover (at least 2 MHz), int2_residual (at most 1 %) and int2_slew from int2_settle. int2_slew is unmet at ss_1v62_m40 and listed.
+   * - R4
+     - The OTA's folded white noise is as large as its in-band figure, and the mirror gives more than half of the flicker. The estimate was 85.4 dB at ff_1v62_85.
+     - major
+     - Pair and mirror area, Miller capacitor and current traded against settling. ota_ac prints white_nv and folded_uv beside noise_in_uv.
+     - The noise note in doc/notes (a table per corner). sndr waits for the model.
+   * - R5
+     - The loop benches measured at VCM only.
+     - major
+     - int1_loop adds VCM +/- 0.68 V and int2_loop VCM +/- 0.51 V, and both print the worst of both phases and all points.
+     - loop_pm, pole_split and int2_pm.
+   * - R6
+     - After reset the first bit is the comparator's decision on a tie, so the count and the gain windows' clipping depend on it.
+     - major
+     - The decode moved out of sc_int1 into decode1, which forces the DAC bit of both integrators low while RSTB is low and through the first p2 after release. The unused phases p1b, p1db, p2b and p2db were removed.
+     - count_error, and the first_bits figure of mod_dc, which must agree at all four corners for each input.
+   * - R7
+     - clock_gap loaded the phases with 150 fF and 300 fF where the circuit has about 45 fF and 60 fF.
+     - minor
+     - clock_gap now loads clockgen with decode1, sc_int1, sc_int2 and the comparator.
+     - gap_min and gap_max, and ff_1v98_m40 in the crossings table.
+   * - R8
+     - A release of RSTB in p1 gives one count more than one in p2.
+     - minor
+     - The benches release RSTB 2 ns after the falling edge of CLK, as the controller will.
+     - count_error and zero_code.
+   * - R9
+     - v2 drops 10 to 28 mV during the decision at ff_1v98_85.
+     - minor
+     - None needed in the circuit. The kickback is printed for the model.
+     - comparator_decide prints kickback_mv into a source like the second integrator's output.
+   * - R10
+     - The README and size comments claimed figures that no bench measures, the comparator's title named the wrong latch, and the analysis-time figure was named as CPU time.
+     - minor
+     - Unmeasured figures were dropped or measured, the README names the run of each figure, and the figure is now analysis_s.
+     - Read against the benches.
+   * - F2
+     - The offset fix done by narrowing M6 would give M6 a Vdsat of 0.19 to 0.23 V where the -6 dBFS peak leaves 0.13 V.
+     - major
+     - M6 was kept wide and in weak inversion (R1).
+     - loop_pm and pole_split over the swing, ota_ac gain_high_db and gain_low_db.
+   * - F7
+     - A difference of two gain windows needs 513 codes in a 9-bit WORD.
+     - major
+     - WORD is the ones count of one window and POL tells its polarity.
+     - The controller's bench, not built yet (pending).
+   * - F8
+     - The controller's sequences were open: TEST released asynchronously, latency without the synchroniser, DONE held through a restart.
+     - major
+     - The rules are written for the controller.
+     - logic_sim and zero_code with the controller co-simulated, not built yet (pending).
+   * - F9
+     - CI's time did not close with every planned run.
+     - minor
+     - Forced time points were tried in place of trtol = 1 and were slower (see the note on mod_dc time points). The gain-code bench may become a make target.
+     - The analysis time printed by mod_dc and the CI wall time in the README.
