@@ -1,5 +1,6 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 MAGIC ?= magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG := signoff/hibmon.toml
 CASES := signoff/hibmon_cases.toml
@@ -8,7 +9,7 @@ CORNER ?= tt_1v80_27
 BENCHES := ota_ac int1_loop int2_loop ota_offset ibias_startup testmode_zero
 CASE_BENCHES := clock_gap comparator_decide comparator_offset switch_settle input_track decode_step int2_settle
 
-.PHONY: typ corner mc mc-zero crossings gds layout test pytest signoff
+.PHONY: typ corner mc mc-zero crossings gds layout pictures test pytest signoff
 
 # ONES COUNT AT THE TYPICAL CORNER
 typ: gds
@@ -46,6 +47,10 @@ gds:
 layout: gds
 	$(SIGNOFF) run signoff/ota.toml
 	$(SIGNOFF) run signoff/sc_int1.toml
+
+# LAYOUT PICTURES FOR doc/
+pictures: gds
+	for cell in $(DRAWN); do $(KLAYOUT_PYTHON) scripts/layout_png.py build/gds/$$cell.gds doc/$${cell}_layout.png || exit 1; done
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -27,17 +27,18 @@ Vrstb_src nrstb 0 pwl(0 0 {t0 + cycle + period/2 + 2n} 0 {t0 + cycle + period/2 
 Rrstb nrstb rstb 1k
 
 * STEP TABLE
+* vin moves 20 ns into p1, away from the held p2, where a drawn network couples it into vg.
 * Clock 1 takes vin = vcm - 0.5 against VREFN, a step of zero. Clocks 2 to 9 step the output by +a then -a for a = 0.15, 0.3, 0.45 and 0.6 V, with Cs2/Ci2 = 0.5.
 * A rising step takes VREFN (bit low) with vin = vcm - 0.5 + 2a, a falling one VREFP with vin = vcm + 0.5 - 2a.
 Vin_src nin 0 pwl(0 {vdd/2 - 0.5}
-+ {t0 + 2*cycle - 200n} {vdd/2 - 0.5} {t0 + 2*cycle - 199n} {vdd/2 - 0.2}
-+ {t0 + 3*cycle - 200n} {vdd/2 - 0.2} {t0 + 3*cycle - 199n} {vdd/2 + 0.2}
-+ {t0 + 4*cycle - 200n} {vdd/2 + 0.2} {t0 + 4*cycle - 199n} {vdd/2 + 0.1}
-+ {t0 + 5*cycle - 200n} {vdd/2 + 0.1} {t0 + 5*cycle - 199n} {vdd/2 - 0.1}
-+ {t0 + 6*cycle - 200n} {vdd/2 - 0.1} {t0 + 6*cycle - 199n} {vdd/2 + 0.4}
-+ {t0 + 7*cycle - 200n} {vdd/2 + 0.4} {t0 + 7*cycle - 199n} {vdd/2 - 0.4}
-+ {t0 + 8*cycle - 200n} {vdd/2 - 0.4} {t0 + 8*cycle - 199n} {vdd/2 + 0.7}
-+ {t0 + 9*cycle - 200n} {vdd/2 + 0.7} {t0 + 9*cycle - 199n} {vdd/2 - 0.7} )
++ {t0 + 2*cycle + 20n} {vdd/2 - 0.5} {t0 + 2*cycle + 21n} {vdd/2 - 0.2}
++ {t0 + 3*cycle + 20n} {vdd/2 - 0.2} {t0 + 3*cycle + 21n} {vdd/2 + 0.2}
++ {t0 + 4*cycle + 20n} {vdd/2 + 0.2} {t0 + 4*cycle + 21n} {vdd/2 + 0.1}
++ {t0 + 5*cycle + 20n} {vdd/2 + 0.1} {t0 + 5*cycle + 21n} {vdd/2 - 0.1}
++ {t0 + 6*cycle + 20n} {vdd/2 - 0.1} {t0 + 6*cycle + 21n} {vdd/2 + 0.4}
++ {t0 + 7*cycle + 20n} {vdd/2 + 0.4} {t0 + 7*cycle + 21n} {vdd/2 - 0.4}
++ {t0 + 8*cycle + 20n} {vdd/2 - 0.4} {t0 + 8*cycle + 21n} {vdd/2 + 0.7}
++ {t0 + 9*cycle + 20n} {vdd/2 + 0.7} {t0 + 9*cycle + 21n} {vdd/2 - 0.7} )
 Rin nin vin 50
 Vbit_src nbit 0 pwl(0 0
 + {t0 + 3*cycle + 200n} 0     {t0 + 3*cycle + 201n} {vdd}
@@ -76,6 +77,7 @@ let tstop = t0 + 10 * cycle
 tran 0.5n $&tstop 0 1n
 
 * RESIDUAL AT THE END OF P2
+* The settled value is the end of the held p2 taken back to the normal end along the drift of its last microsecond.
 let residuals = vector(8)
 let steps = vector(8)
 let k = 2
@@ -83,16 +85,21 @@ while k le 9
   let t_start = t0 + k * cycle + period / 2 - 3e-9
   let t_normal = t0 + k * cycle + period - 3e-9
   let t_settled = t0 + (k + 1) * cycle - 3e-9
+  let t_late = t_settled - 1e-6
   let v_start = 1e9
   let v_normal = 1e9
   let v_settled = 1e9
+  let v_late = 1e9
   meas tran v_start find v(out) at=$&t_start
   meas tran v_normal find v(out) at=$&t_normal
   meas tran v_settled find v(out) at=$&t_settled
+  meas tran v_late find v(out) at=$&t_late
+  let drift = (v_settled - v_late) / (t_settled - t_late)
+  let v_settled = v_settled - drift * (t_settled - t_normal)
   let index = k - 2
   let steps[index] = v_settled - v_start
   let residuals[index] = (v_normal - v_settled) / (v_settled - v_start)
-  if abs(v_start) gt 10 | abs(v_normal) gt 10 | abs(v_settled) gt 10
+  if abs(v_start) gt 10 | abs(v_normal) gt 10 | abs(v_settled) gt 10 | abs(v_late) gt 10
     let residuals[index] = 1e9
   end
   let k = k + 1

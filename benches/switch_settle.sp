@@ -26,17 +26,18 @@ Vrstb rstb_src 0 pwl(0 0 {t0 + cycle + period/2 + 2n} 0 {t0 + cycle + period/2 +
 Rrstb rstb_src rstb 1k
 
 * STEP TABLE
+* vin moves 20 ns into p1, away from the held p2, where a drawn network couples it into vg.
 * Clock 1 takes vin = vcm - 0.5 against VREFN, a step of zero. Clocks 2 to 9 step the output by -a then +a for a = 0.05, 0.15, 0.3 and 0.45 V, with Cs1/Ci1 = 0.5.
 * A falling step takes VREFP (bit high) with vin = vcm + 0.5 - 2a, a rising one VREFN with vin = vcm - 0.5 + 2a.
 Vin vin_src 0 pwl(0 {vdd/2 - 0.5}
-+ {t0 + 2*cycle - 200n} {vdd/2 - 0.5} {t0 + 2*cycle - 199n} {vdd/2 + 0.4}
-+ {t0 + 3*cycle - 200n} {vdd/2 + 0.4} {t0 + 3*cycle - 199n} {vdd/2 - 0.4}
-+ {t0 + 4*cycle - 200n} {vdd/2 - 0.4} {t0 + 4*cycle - 199n} {vdd/2 + 0.2}
-+ {t0 + 5*cycle - 200n} {vdd/2 + 0.2} {t0 + 5*cycle - 199n} {vdd/2 - 0.2}
-+ {t0 + 6*cycle - 200n} {vdd/2 - 0.2} {t0 + 6*cycle - 199n} {vdd/2 - 0.1}
-+ {t0 + 7*cycle - 200n} {vdd/2 - 0.1} {t0 + 7*cycle - 199n} {vdd/2 + 0.1}
-+ {t0 + 8*cycle - 200n} {vdd/2 + 0.1} {t0 + 8*cycle - 199n} {vdd/2 - 0.4}
-+ {t0 + 9*cycle - 200n} {vdd/2 - 0.4} {t0 + 9*cycle - 199n} {vdd/2 + 0.4} )
++ {t0 + 2*cycle + 20n} {vdd/2 - 0.5} {t0 + 2*cycle + 21n} {vdd/2 + 0.4}
++ {t0 + 3*cycle + 20n} {vdd/2 + 0.4} {t0 + 3*cycle + 21n} {vdd/2 - 0.4}
++ {t0 + 4*cycle + 20n} {vdd/2 - 0.4} {t0 + 4*cycle + 21n} {vdd/2 + 0.2}
++ {t0 + 5*cycle + 20n} {vdd/2 + 0.2} {t0 + 5*cycle + 21n} {vdd/2 - 0.2}
++ {t0 + 6*cycle + 20n} {vdd/2 - 0.2} {t0 + 6*cycle + 21n} {vdd/2 - 0.1}
++ {t0 + 7*cycle + 20n} {vdd/2 - 0.1} {t0 + 7*cycle + 21n} {vdd/2 + 0.1}
++ {t0 + 8*cycle + 20n} {vdd/2 + 0.1} {t0 + 8*cycle + 21n} {vdd/2 - 0.4}
++ {t0 + 9*cycle + 20n} {vdd/2 - 0.4} {t0 + 9*cycle + 21n} {vdd/2 + 0.4} )
 Rin vin_src vin 50
 Vbit bit_src 0 pwl(0 0
 + {t0 + 2*cycle + 200n} 0     {t0 + 2*cycle + 201n} {vdd}
@@ -60,6 +61,9 @@ Xota1 vcm vg out ib1 vdd 0 ota
 Xsc2 out vcm vrefp vrefn vg2 v2 p1 p1d p2 p2d dbit dbitb rstb vdd 0 sc_int2
 Xota2 vcm vg2 v2 ib2 vdd 0 ota2
 
+* The default reltol leaves about 100 uV on the integrating node while XMT2 conducts weakly at ss.
+.options reltol=1e-4
+
 .control
 save v(out) v(vg) v(vcm) v(xsc1.top)
 let period = 976.6e-9
@@ -69,7 +73,8 @@ let tstop = t0 + 10 * cycle
 tran 1n $&tstop 0 2n
 
 * RESIDUAL FRACTIONS
-* Each fraction is (step at the normal end of p2 - settled step) / settled step, all read 3 ns before a clock edge.
+* Each fraction is (step at the normal end of p2 - settled step) / settled step. The settled value is the end of the
+* held p2 taken back to the normal end along the drift of its last microsecond, which is junction leakage at 85 C.
 let fracs = vector(8)
 let steps = vector(8)
 let k = 2
@@ -77,16 +82,21 @@ while k le 9
   let t_start = t0 + k * cycle + period / 2 - 3e-9
   let t_normal = t0 + k * cycle + period - 3e-9
   let t_settled = t0 + (k + 1) * cycle - 3e-9
+  let t_late = t_settled - 1e-6
   let v_start = 1e9
   let v_normal = 1e9
   let v_settled = 1e9
+  let v_late = 1e9
   meas tran v_start find v(out) at=$&t_start
   meas tran v_normal find v(out) at=$&t_normal
   meas tran v_settled find v(out) at=$&t_settled
+  meas tran v_late find v(out) at=$&t_late
+  let drift = (v_settled - v_late) / (t_settled - t_late)
+  let v_settled = v_settled - drift * (t_settled - t_normal)
   let index = k - 2
   let steps[index] = v_settled - v_start
   let fracs[index] = (v_normal - v_settled) / (v_settled - v_start)
-  if abs(v_start) gt 10 | abs(v_normal) gt 10 | abs(v_settled) gt 10
+  if abs(v_start) gt 10 | abs(v_normal) gt 10 | abs(v_settled) gt 10 | abs(v_late) gt 10
     let fracs[index] = 1e9
   end
   let k = k + 1

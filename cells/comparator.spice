@@ -1,9 +1,9 @@
-* StrongARM comparator with NOR set-reset latch
+* StrongARM comparator with a set-reset latch behind stage inverters
 
 .subckt comparator inp inn clk q qb vdd vss
 
 * TAIL
-XM0 tail clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ strong, pair drains fall in 1 ns
+XM0 tail clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ strong tail
 
 * INPUT PAIR
 XM1 xa inp tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1.2 um2 for offset

@@ -20,8 +20,7 @@ XR3 r2 r3 vss sky130_fd_pr__res_high_po w=0.35 l=17.1
 XR4 r3 vss vss sky130_fd_pr__res_high_po w=0.35 l=17.1
 
 * CASCODE
-* The 8-unit device is cascoded because its drain voltage moved the current by 3-4 % over the supply range, even at L = 16.
-* With nc held near 0.2 V the shift is about 1 %.
+* The 8-unit device is cascoded because its drain voltage moved the current with the supply, even at L = 16.
 XMNC pg vc nc vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ wide, low saturation voltage
 XMNB vc vc vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ narrow diode, vc about 0.7 V
 XMP5 vc pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 1 uA
@@ -37,7 +36,7 @@ XMP4 ib2 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 nf=1 ad=2.32 as=2.32 pd=
 
 * START-UP
 * The pull-up is a chain of four because the lvt models stop at L = 20 um.
-XMS1a su1 vss vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak pull-up, 0.3 uA at tt
+XMS1a su1 vss vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak pull-up
 XMS1b su2 vss su1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMS1c su3 vss su2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMS1d st vss su3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

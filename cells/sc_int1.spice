@@ -22,7 +22,7 @@ XCi8 vg out sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03  $ unit of 2 pF
 * TOP-PLATE SWITCHES
 * vdd - vcm is close to the body-biased threshold at ss and -40 C, so these switches are wide for their load.
 XMT1 top p1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ same as p2 switch
-XMT2 top p2 vg vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 18 ns at ss, 1.62 V
+XMT2 top p2 vg vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * BOTTOM-PLATE SWITCHES, QUARTERS 1-3
 XMB1n b123 en_in vin vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 750 fF, top switch dominates

@@ -113,7 +113,7 @@ The first cut was reviewed from its netlists, its whole-modulator waveforms and 
      - The second integrator reused the first OTA at half the bias, with a p2 crossover of 1.11 to 1.19 MHz and 5 to 7 % of the step left at ss_1v62_m40.
      - major
      - New leaf ota2 with its own Miller capacitor, nulling resistor and output stage.
-     - int2_pm over the swing, int2_crossover (at least 2 MHz), int2_residual (at most 1 %) and int2_slew from int2_settle. int2_slew is unmet at ss_1v62_m40 and listed.
+     - int2_pm over the swing, int2_crossover (at least 2 MHz), int2_residual (at most 1 %) from int2_settle, which also prints slew_ns. The 150 ns slewing target is unmet at ss_1v62_m40 and listed.
    * - R4
      - The OTA's folded white noise is as large as its in-band figure, and the mirror gives more than half of the flicker. The estimate was 85.4 dB at ff_1v62_85.
      - major

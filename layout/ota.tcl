@@ -2,13 +2,13 @@
 # Bias, tail and sink units are single fingers. The pair and mirror units are two fingers
 # each, and the second stage is split into an even number of fingers.
 set size {
-    unit_w     10   unit_l     4
-    tail_units 16   sink_units 10
+    unit_w     5    unit_l     2
+    tail_units 12   sink_units 24
     pair_w     60   pair_l     4    pair_units   2
-    mirror_w   100  mirror_l   0.85 mirror_units 4
-    out_w      225  out_l      1.5  out_fingers  18
-    rz_l       4.4
-    cc_w       54.8 cc_l       54.8
+    mirror_w   90   mirror_l   1    mirror_units 4
+    out_w      360  out_l      1    out_fingers  24
+    rz_l       2.5
+    cc_w       38.8 cc_l       38.8
 }
 dict with size {}
 

@@ -17,4 +17,4 @@ The wider switch reaches the 150 ns bound only at 16 um, where its channel charg
 
 ## Result
 
-sc_int2 keeps XMT2 at 3 um, ota2 keeps 16 sink units, and the int2_slew row stays unmet at ss_1v62_m40 with 195 ns, on the pending list. The residual at the end of p2 (0.19 %) is within its 1 % row at every corner, so the step completes. A boosted gate for XMT2 or a dummy switch against the channel charge of a wider one are the remaining levers.
+sc_int2 keeps XMT2 at 3 um, ota2 keeps 16 sink units, and the 150 ns target stays unmet at ss_1v62_m40 with 195 ns, on the pending list (int2_settle prints it as slew_ns). The residual at the end of p2 (0.19 %) is within its 1 % row at every corner, so the step completes. A boosted gate for XMT2 or a dummy switch against the channel charge of a wider one are the remaining levers.

@@ -10,11 +10,21 @@ M4's drain sits at the Vsg of M6. The mirror (6/1.5 um at 4 uA) ran in strong in
 
 ## Fix
 
-The mirror was widened to M6's current density rather than narrowing M6, which keeps M6's low Vdsat for the -6 dBFS peak. The tail went from 4 to 16 units and the sink from 8 to 10 units, so the condition gives (W/L)4 = 0.4 (W/L)6.
+The mirror was widened to M6's current density rather than narrowing M6, which keeps M6's low Vdsat for the -6 dBFS peak. The sizes were later changed again to make the p2 transfer settle (see int1-p2-settling.md), and the condition was kept. With 12 tail and 24 sink units it asks for (W/L)6/(W/L)4 = 4.
 
-- Mirror 100/0.85 um (10 fingers, W/L 118) and second stage 225/1.5 um (15 fingers, W/L 150).
+- Mirror 90/1 um (8 fingers, W/L 90) and second stage 360/1 um (24 fingers, W/L 360).
 - Pair 60/4 um (4 fingers, 240 um2) for flicker noise and gain in weak inversion.
-- Bias, tail and sink units at 10/4 um for the sink's output resistance.
-- Miller capacitor 6 pF with a 5.5 kohm nulling resistor.
+- Bias, tail and sink units at 5/2 um.
+- Miller capacitor 3 pF with res_high_po_0p35 of l = 2.5 um as the nulling resistor.
 
-ota_ac now gives 63.8 dB and -0.26 mV at fs_1v98_85, 65.5 dB and -0.32 mV at ff_1v62_85, and M4 keeps 267 mV of Vds against 119 mV of saturation voltage at fs_1v98_85. The gain is 67.1 dB at tt_1v80_27, 66.9 dB at ss_1v62_m40 and 65.7 dB at ff_1v98_85.
+ota_ac gives the following.
+
+| Corner | dc_gain_db | offset_mv |
+|---|---|---|
+| tt_1v80_27 | 65.9 | 0.04 |
+| ss_1v62_m40 | 65.4 | -0.07 |
+| ff_1v98_85 | 64.1 | 0.18 |
+| ff_1v62_85 | 63.9 | 0.11 |
+| fs_1v98_85 | 61.7 | 0.27 |
+
+At fs_1v98_85, M4 keeps 258 mV of Vds against 117 mV of saturation voltage. The gain at fs_1v98_85 is 1.3 dB below the 63 dB aim, because the mirror's output conductance sets the first stage's gain there and the mirror is kept short for its pole. Extraction costs little, because ota_alone gives 63.36 dB on the schematic and 63.34 dB on the drawn OTA at ff_1v62_85.
