@@ -9,7 +9,7 @@ CORNER ?= tt_1v80_27
 BENCHES := ota_ac int1_loop int2_loop ota_offset ibias_startup testmode_zero
 CASE_BENCHES := clock_gap comparator_decide comparator_offset switch_settle input_track decode_step int2_settle
 
-.PHONY: typ corner mc mc-zero crossings gds layout pictures test pytest signoff
+.PHONY: typ corner mc mc-zero crossings ota-op gds layout pictures test pytest signoff
 
 # ONES COUNT AT THE TYPICAL CORNER
 typ: gds
@@ -38,6 +38,13 @@ crossings: gds
 	@mkdir -p build
 	$(PYTHON) -m hibmon.crossings $(CASES) build/crossings.toml
 	-$(SIGNOFF) run build/crossings.toml | tee build/crossings.txt
+
+# OTA SATURATION VOLTAGES, SCHEMATIC ONLY
+# Device parameters are not probed in an extracted netlist, so this bench lives in a configuration written into build/.
+ota-op:
+	@mkdir -p build
+	{ cat $(CONFIG); printf '\n[[bench]]\nname = "ota_op"\ndeck = "benches/ota_op.sp"\n'; } > build/ota_op.toml
+	for corner in tt_1v80_27 ss_1v62_m40 ff_1v98_85 ff_1v62_85; do $(SIGNOFF) sim build/ota_op.toml ota_op --schematic --corner $$corner || exit 1; done
 
 # LAYOUT
 gds:

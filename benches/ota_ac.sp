@@ -6,7 +6,8 @@ Vcm vcm_src 0 {vdd/2}
 Rcm vcm_src vcm 50
 
 * BIAS
-Xbias ibn ib2 vdd 0 ibias
+Xbias ib1 ib2 vdd 0 ibias
+Vsense ib1 ibn 0
 XMload2 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * DUT
@@ -42,13 +43,10 @@ Rplate2 nplate2 plate2 50
 .control
 op
 let vds_pair_mv = 1000 * (v(xdut.d2) - v(xdut.tail))
-let vsat_out_p_mv = 1000 * @m.xdut.xm6.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let vsat_out_n_mv = 1000 * @m.xdut.xm7a.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let vds_mirror_mv = 1000 * (v(vdd) - v(xdut.d2))
-let vsat_mirror_mv = 1000 * @m.xdut.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 let offset_mv = 1000 * (v(inn) - v(vcm))
-let ibias_ua = 1e6 * @m.xdut.xmb.msky130_fd_pr__nfet_01v8_lvt[id]
-print vds_pair_mv vds_mirror_mv vsat_mirror_mv vsat_out_p_mv vsat_out_n_mv offset_mv ibias_ua
+let ibias_ua = 1e6 * i(vsense)
+print vds_pair_mv vds_mirror_mv offset_mv ibias_ua
 
 ac dec 20 0.01 1e9
 let gain = vdb(out) - vdb(inn)

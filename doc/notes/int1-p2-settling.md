@@ -74,7 +74,7 @@ Widening XMT2 adds diffusion and leakage, so sc_int1 keeps its 6 um switches:
 | 6, 12 | 97 | 754 |
 | 12, 12 | 93 | 881 |
 
-With these changes, switch_settle on the drawn ota and sc_int1 (extracted, capacitance only) at commit state after 4d417f4, run with `signoff sim signoff/hibmon_cases.toml switch_settle`:
+With these changes, switch_settle on the drawn ota and sc_int1 (extracted, capacitance only) on the netlists of commit 3f28a71, run with `signoff sim signoff/hibmon_cases.toml switch_settle`:
 
 | Corner | Spread (ppm) | Largest fraction (ppm) |
 |---|---|---|

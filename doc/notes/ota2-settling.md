@@ -25,4 +25,4 @@ The mirror meets the balance condition (W/L)6/(W/L)4 = 2 (W/L)7/(W/L)5 = 4. int2
 
 ## Open
 
-At ss_1v62_m40 the largest falling step (-0.6 V) takes 197 ns to slew in int2_settle, against 150 ns. The bottom-plate step lifts Cs2's top plate, so the virtual-ground switch XMT2 of sc_int2 (3/0.15 um) is nearly off early in p2, as found for integrator 1. With that switch made 12/0.15 um in a copy of the testbench, the same step slewed in 145 ns. The rising step takes 121 ns, and every step at the other corners slews within 85 ns.
+At ss_1v62_m40 the largest steps (0.6 V) take 195 ns from p2d to 90 % of the step, against the 150 ns target. The virtual-ground switch of sc_int2 and not ota2 sets that time. The attempts are in the note on the second integrator's slow 0.6 V steps.
