@@ -102,12 +102,12 @@ The first cut was reviewed from its netlists, its whole-modulator waveforms and 
    * - R1
      - At fs_1v98_85 the first OTA gives 54.3 dB because M4 leaves saturation (Vds 247 mV, Vdsat 253 mV), and its systematic offset is 6.2 mV there and 3.6 mV at ff_1v62_85. (W/L)6/(W/L)4 was 30 against about 4.
      - major
-     - The mirror was widened toward M6's current density and the balance condition is met, with M6 left in weak inversion. The pair and the mirror got area for flicker noise.
+     - The mirror was widened toward M6's current density and the balance condition is met on both sides at 4, with M6 left in weak inversion. The pair and the mirror got area for flicker noise. The gain is 63.9 dB at ff_1v62_85 and 61.7 dB at fs_1v98_85, and the offset at most 0.27 mV.
      - ota_gain at the locked corners, ota_gain_cases and ota_systematic_offset (at most 2 mV) in the project's own configuration, which has fs_1v98_85 as a fifth corner.
    * - R2
      - At ss_1v62_m40 the p2 virtual-ground switch of sc_int1 nearly closes under body effect while the top plate is kicked up to 0.68 V above VCM, and the transfer leaves 4e-4 to 1.1e-3 of the step, more for larger steps.
      - major
-     - See the switch_settle note in doc/notes for the levers tried and the sizes kept.
+     - The kick itself was not the limit. With a tail current above the sink current, the first OTA's output first rose and then slewed down on the sink alone. The sink now carries twice the tail current, the Miller capacitor is 3 pF and the bias units are short. XMT2 stays at 6 um, because wider switches leak more at 85 C. The spread is 136 ppm at ss_1v62_m40 and at most 14 ppm elsewhere, with the drawn cells.
      - switch_settle, rebuilt with the real OTA, bias and clockgen phases, and the switch_residual row (spread of the residual fraction over eight steps of both signs, at most 200 ppm).
    * - R3
      - The second integrator reused the first OTA at half the bias, with a p2 crossover of 1.11 to 1.19 MHz and 5 to 7 % of the step left at ss_1v62_m40.
@@ -117,7 +117,7 @@ The first cut was reviewed from its netlists, its whole-modulator waveforms and 
    * - R4
      - The OTA's folded white noise is as large as its in-band figure, and the mirror gives more than half of the flicker. The estimate was 85.4 dB at ff_1v62_85.
      - major
-     - Pair and mirror area, Miller capacitor and current traded against settling. ota_ac prints white_nv and folded_uv beside noise_in_uv.
+     - Pair and mirror area, Miller capacitor and current traded against settling. ota_ac prints white_nv and folded_uv beside noise_in_uv. The OTA terms together are 4.3 to 5.6 uV against the 4.5 uV aim (pending).
      - The noise note in doc/notes (a table per corner). sndr waits for the model.
    * - R5
      - The loop benches measured at VCM only.

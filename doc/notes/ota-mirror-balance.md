@@ -10,7 +10,7 @@ M4's drain sits at the Vsg of M6. The mirror (6/1.5 um at 4 uA) ran in strong in
 
 ## Fix
 
-The mirror was widened to M6's current density rather than narrowing M6, which keeps M6's low Vdsat for the -6 dBFS peak. The sizes were later changed again to make the p2 transfer settle (see int1-p2-settling.md), and the condition was kept. With 12 tail and 24 sink units it asks for (W/L)6/(W/L)4 = 4.
+The mirror was widened to M6's current density rather than narrowing M6, which keeps M6's low Vdsat for the -6 dBFS peak. The sizes were later changed again to make the p2 transfer settle (see the note on the first integrator's p2 transfer), and the condition was kept. With 12 tail and 24 sink units it asks for (W/L)6/(W/L)4 = 4.
 
 - Mirror 90/1 um (8 fingers, W/L 90) and second stage 360/1 um (24 fingers, W/L 360).
 - Pair 60/4 um (4 fingers, 240 um2) for flicker noise and gain in weak inversion.

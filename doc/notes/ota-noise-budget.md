@@ -6,7 +6,7 @@ ota_ac prints every OTA figure: `noise_in_uv` (15.6 Hz to 2 kHz), `white_nv` (rm
 
 ## Budget per corner
 
-Figures are in uV rms. kT/C is computed at each corner's temperature, and the SNDR is for a -6 dBFS signal of 177 mV rms. The OTA has 12 tail and 24 sink units and a 3 pF Miller capacitor (see int1-p2-settling.md).
+Figures are in uV rms. kT/C is computed at each corner's temperature, and the SNDR is for a -6 dBFS signal of 177 mV rms. The OTA has 12 tail and 24 sink units and a 3 pF Miller capacitor (see the note on the first integrator's p2 transfer).
 
 | Corner | kT/C | OTA in-band (ota_ac) | OTA folded white (ota_ac) | Quantization | Total | SNDR (dB) |
 |---|---|---|---|---|---|---|
