@@ -48,7 +48,7 @@ The test-mode lines and rstb must change only in p2, at the falling edge of clk,
 
 ## Results
 
-Every figure below comes from `signoff run` of the four configurations at commit ec5bcd0 on 2026-12-25, unless its row names another run. In every bench that holds ota or sc_int1, those two cells were simulated from their Magic extraction (capacitance only) and the other cells from their schematics. signoff labels such a figure "on the schematic", because some cells of the bench are schematic.
+Every figure below comes from `signoff run` on 2026-12-25, unless its row names another run: `signoff/hibmon.toml` at commit 3f28a71, and `signoff/hibmon_cases.toml`, `signoff/ota.toml` and `signoff/sc_int1.toml` at commit ec5bcd0. The cells and their layouts are the same at both commits. In every bench that holds ota or sc_int1, those two cells were simulated from their Magic extraction (capacitance only) and the other cells from their schematics. signoff labels such a figure "on the schematic", because some cells of the bench are schematic.
 
 Locked rows of the specification (`signoff/hibmon.toml`):
 
@@ -68,7 +68,7 @@ Locked rows of the specification (`signoff/hibmon.toml`):
 | zero_code_with_offset (goal), worst zero code plus 3 sigma | | <= 6 | 1.10 | | | |
 | sndr, model_match, logic and flow rows | | | not built | | | |
 
-The ota_gain figures are from `signoff sim signoff/hibmon.toml ota_ac` at commit ec5bcd0, because the run at that commit still probed device parameters that an extracted netlist does not have. The supply current of 110 uA uses the whole of the 110 uA budget of the plan, and a quarter of the specification's stretch limit.
+The ota_gain figures are from `signoff sim signoff/hibmon.toml ota_ac` at commit ec5bcd0, because ota_ac at commit 3f28a71 still probed device parameters that an extracted netlist does not have, and gave no value. The supply current of 110 uA uses the whole of the 110 uA budget of the plan, and a quarter of the specification's stretch limit.
 
 The project's own rows (`signoff/hibmon_cases.toml`, which adds fs_1v98_85 as a fifth corner):
 
@@ -107,7 +107,7 @@ Figures that the design reviews asked for:
 
 The ota_ac figures are from the same `signoff sim` runs as ota_gain, and the ota_op figures from `make ota-op` at commit ec5bcd0. The analysis times were taken with eight runs sharing the machine. The OTA noise and the slewing of the second integrator are on the pending list, with their notes in `doc/notes/`.
 
-Drawn cells, each signed off by its own configuration of kind analog (`signoff run`, commit ec5bcd0):
+Drawn cells, each signed off by its own configuration of kind analog:
 
 | Cell | Area (um2) | DRC (Magic, KLayout) | LVS | Row on the extracted cell | tt_1v80_27 | ss_1v62_m40 | ff_1v98_85 | ff_1v62_85 | Verdict |
 |---|---|---|---|---|---|---|---|---|---|

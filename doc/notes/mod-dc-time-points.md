@@ -12,7 +12,7 @@ A PWL source outside the circuit (a 1 mV step into 1 kohm) with breakpoints ever
 | mod_dc, marks every 0.1 ns, default trtol | tt_1v80_27 | 549 | 193 |
 | mod_dc, marks every 0.1 ns, default trtol | ss_1v62_m40 | 582 | 193 |
 
-The counts agree with the trtol = 1 runs of the same netlist (193 with the release in p2 and the forced DAC bit), but the run takes more than twice as long, because each breakpoint restarts the step at a small fraction of the spacing.
+The marked runs gave 193 ones at both corners, but each run took more than twice as long, because every breakpoint restarts the step at a small fraction of the spacing. A trtol = 1 run of exactly that netlist was not made, so the check that the marks decide correctly rests on comparator_decide below.
 
 comparator_decide was run with the same marks around its strobes, a 10 ns maximum step and the default trtol:
 
@@ -26,4 +26,4 @@ The spacing that decides correctly at every corner is 0.1 ns, which is the slow 
 
 ## Result
 
-The configurations keep trtol = 1. The analysis time of one mod_dc run stays above the 2-minute aim, and the CPU item stays on the pending list. The runs above were made with `signoff sim` on private copies of mod_dc and comparator_decide, on the netlists of commit 3204943.
+The configurations keep trtol = 1. The analysis time of one mod_dc run stays above the 2-minute aim, and the CPU item stays on the pending list. The runs above were made with `signoff sim` on private copies of mod_dc and comparator_decide while the OTA was being resized, on a working tree just before commit 3204943. The first cut's figure is from its README.
