@@ -48,7 +48,7 @@ The test-mode lines and rstb must change only in p2, at the falling edge of clk,
 
 ## Results
 
-Every figure below comes from `signoff run` on 2026-12-25, unless its row names another run: `signoff/hibmon.toml` at commit 3f28a71, and `signoff/hibmon_cases.toml`, `signoff/ota.toml` and `signoff/sc_int1.toml` at commit ec5bcd0. The cells and their layouts are the same at both commits. In every bench that holds ota or sc_int1, those two cells were simulated from their Magic extraction (capacitance only) and the other cells from their schematics. signoff labels such a figure "on the schematic", because some cells of the bench are schematic.
+Every figure below comes from the `signoff run` of each configuration inside `.ci/run` on a clean clone of commit 633092f on 2026-12-25, unless its row names another run. In every bench that holds ota or sc_int1, those two cells were simulated from their Magic extraction (capacitance only) and the other cells from their schematics. signoff labels such a figure "on the schematic", because some cells of the bench are schematic.
 
 Locked rows of the specification (`signoff/hibmon.toml`):
 
@@ -68,7 +68,7 @@ Locked rows of the specification (`signoff/hibmon.toml`):
 | zero_code_with_offset (goal), worst zero code plus 3 sigma | | <= 6 | 1.10 | | | |
 | sndr, model_match, logic and flow rows | | | not built | | | |
 
-The ota_gain figures are from `signoff sim signoff/hibmon.toml ota_ac` at commit ec5bcd0, because ota_ac at commit 3f28a71 still probed device parameters that an extracted netlist does not have, and gave no value. The supply current of 110 uA uses the whole of the 110 uA budget of the plan, and a quarter of the specification's stretch limit.
+The supply current of 110 uA uses the whole of the 110 uA budget of the plan, and a quarter of the specification's stretch limit.
 
 The project's own rows (`signoff/hibmon_cases.toml`, which adds fs_1v98_85 as a fifth corner):
 
@@ -103,9 +103,9 @@ Figures that the design reviews asked for:
 | Loop crossover, integrator 2, p1 / p2, worst (MHz) | int2_loop | 6.39 / 4.95 | 5.33 / 4.10 | 7.63 / 5.98 | 7.25 / 5.70 |
 | Second integrator, p2d to 90 % of a 0.6 V step (ns) | int2_settle | 97.5 | 195 | 71.0 | 74.9 |
 | Comparator kickback into the second integrator's output (mV) | comparator_decide | 8.7 | 5.6 | 12.0 | 8.8 |
-| Analysis time of one run (s) | mod_dc | 548 to 584 | 571 to 592 | 528 to 547 | 540 to 568 |
+| Analysis time of one run (s) | mod_dc | 606 to 631 | 610 to 664 | 572 to 606 | 597 to 613 |
 
-The ota_ac figures are from the same `signoff sim` runs as ota_gain, and the ota_op figures from `make ota-op` at commit ec5bcd0. The analysis times were taken with eight runs sharing the machine. The OTA noise and the slewing of the second integrator are on the pending list, with their notes in `doc/notes/`.
+The ota_op figures are from `make ota-op` at commit ec5bcd0, whose cells are those of commit 633092f. The analysis times were taken with eight runs sharing the machine. The OTA noise and the slewing of the second integrator are on the pending list, with their notes in `doc/notes/`.
 
 Drawn cells, each signed off by its own configuration of kind analog:
 
@@ -137,7 +137,7 @@ make layout     # draws ota and sc_int1 in Magic, then DRC, LVS, extraction and 
 | `make ota-op` | the first OTA's saturation voltages on the schematic, outside CI |
 | `make pictures` | the layout pictures in `doc/` |
 
-The whole of `.ci/run` on a clean clone took CI_WALL of wall time on 8 cores.
+The whole of `.ci/run` on a clean clone of commit 633092f, with an empty HOME, took 25 min 35 s of wall time on 8 cores and exited 0. signoff/hibmon.toml took 21 min of it, most of that in the 16 whole-modulator runs.
 
 ## Layout of the repository
 
