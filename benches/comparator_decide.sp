@@ -38,8 +38,8 @@ Cq q 0 100f
 Cqb qb 0 100f
 
 * KICKBACK
-* A second comparator reads a source like the second integrator's output in p1: 2.2 kohm, about 1/gm6 of ota2
-* at its bias, and the 500 fF of Ci2. It sits 50 mV above VCM.
+* A second comparator reads a source like the second integrator's output in p1: 2.2 kohm, 1/gm6 of ota2 estimated
+* for 16 uA in weak inversion, and the 500 fF of Ci2. It sits 50 mV above VCM.
 Vkick kick_src 0 {vdd/2+0.05}
 Rkick kick_src v2 2.2k
 XCkick v2 0 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6

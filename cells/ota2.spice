@@ -43,7 +43,7 @@ XM7o out ibn vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd=
 XM7p out ibn vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * COMPENSATION
-XRZ d2 cz vss sky130_fd_pr__res_high_po_0p35 l=4.9 $ about 6 kohm
+XRZ d2 cz vss sky130_fd_pr__res_high_po_0p35 l=4.9 $ zero near the output pole
 XCC cz out sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF
 
 * WIRE LOAD
