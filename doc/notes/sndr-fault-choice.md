@@ -1,0 +1,25 @@
+# Circuit fault for the sndr row: slips the model did not see
+
+## Symptom
+
+The planted circuit fault must be a slip in a block that the model reads and must make the sndr row fail. The first candidates, each drawn into the ota layout and run through model_sndr, moved the SNDR by less than 2 dB.
+
+| Slip in ota | Corner | SNDR (dB) | Noise, distortion (uV) | Outcome |
+|---|---|---|---|---|
+| none | ff_1v62_85 | 86.0 | 8.8, 0.3 | |
+| pair length 0.4 um for 4 um | ff_1v62_85 | 85.6 | 9.3, 0.5 | met |
+| tail 2 units for 12 | tt_1v80_27 | 85.7 | 8.0, 4.1 | met |
+| mirror width 9 um for 90 um | tt_1v80_27 | 86.0 | not kept | met |
+| second-stage width 36 um for 360 um | ff_1v62_85 | 81.2 | 9.7, 12.0 | met |
+| pair width 6 um for 60 um | tt_1v80_27 | | | the OTA's DC curve has no point at VCM, no figure |
+| sink 2 units for 24 | tt_1v80_27 | | | integrator 1 steps the wrong way, no figure |
+| Miller capacitor width 3.88 um for 38.8 um | tt_1v80_27 | | | integrator 1 steps the wrong way, no figure |
+| sink 4 units for 24 | ff_1v62_85 | 76.0 | 9.8, 26.2 | missed |
+
+## Cause
+
+The in-band noise is mostly kT/C of Cs1 and the mirror's flicker noise, so the input pair's area moves it little. The distortion grows only where the second stage loses its headroom or its current, which happens at ff_1v62_85.
+
+## Fix
+
+`tests/faults/ota_sink_units.patch` types the first OTA's sink as 4 units in the schematic and in the layout. model_sndr reads 76.0 dB at ff_1v62_85 with it, so the sndr row fails.
