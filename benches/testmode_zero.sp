@@ -1,18 +1,19 @@
-* testmode_zero: whole modulator in test mode with its input shorted
+* testmode_zero: zero code of the test mode, with hibmon_ctrl co-simulated
 
 * The input pin sits away from VCM, so that a decode leaking VIN moves the count.
 .param xin = 0.25
-.param tm_short = 1 tm_cal = 0 tm_pol = 0
-.include $ROOT/benches/modulator.inc
+.param sel = 0
+.include $ROOT/benches/testmode.inc
 
 .control
-let treset = 2 * 976.6e-9 + 2e-9
-let tstop = treset + 258 * 976.6e-9
-save v(clk) v(rstb) v(dout) v(vdd)
+* DONE is written at the 261st falling CLK edge, and the latch count needs the next rising edge.
+let tstop = 261.6 * 976.6e-9
+save v(clk) v(rstb) v(dout) v(vdd) v(sel) v(done) v(pol) v(word8) v(word7) v(word6) v(word5) v(word4) v(word3) v(word2) v(word1) v(word0)
 tran 50n $&tstop
-linearize v(clk) v(rstb) v(dout) v(vdd)
+rusage all
+linearize v(clk) v(rstb) v(dout) v(vdd) v(sel) v(done) v(pol) v(word8) v(word7) v(word6) v(word5) v(word4) v(word3) v(word2) v(word1) v(word0)
 set wr_singlescale
 set wr_vecnames
-wrdata bits.txt v(clk) v(rstb) v(dout) v(vdd)
+wrdata testmode.txt v(clk) v(rstb) v(dout) v(vdd) v(sel) v(done) v(pol) v(word8) v(word7) v(word6) v(word5) v(word4) v(word3) v(word2) v(word1) v(word0)
 .endc
 .end
