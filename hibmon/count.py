@@ -12,10 +12,10 @@ class WaveformError(Exception):
     pass
 
 
-def read_waveform(path):
+def read_waveform(path, columns=COLUMNS):
     try:
         with open(path) as handle:
-            lines = handle.read().splitlines()
+            lines = [line for line in handle.read().splitlines() if not line.startswith("#")]
     except OSError as error:
         raise WaveformError(f"cannot read {path}: {error.strerror}")
     if not lines:
@@ -23,7 +23,7 @@ def read_waveform(path):
 
     names = lines[0].split()
     index = {}
-    for column in COLUMNS:
+    for column in columns:
         found = [i for i, name in enumerate(names) if name in (column, f"v({column})")]
         if len(found) != 1:
             raise WaveformError(f"{path}: header needs one column {column}, has {names}")
@@ -43,7 +43,7 @@ def read_waveform(path):
         if time and values[0] <= time[-1]:
             raise WaveformError(f"{path}:{number}: time does not increase")
         time.append(values[0])
-        rows.append({column: values[index[column]] for column in COLUMNS})
+        rows.append({column: values[index[column]] for column in columns})
     return time, rows
 
 

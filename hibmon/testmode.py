@@ -1,5 +1,4 @@
 import argparse
-import math
 import os
 import re
 import subprocess
@@ -33,37 +32,9 @@ class TestModeError(Exception):
 # RECORD
 def read_record(path):
     try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise TestModeError(f"cannot read {path}: {error.strerror}")
-    lines = [line for line in lines if not line.startswith("#")]
-    if not lines:
-        raise TestModeError(f"{path} is empty")
-
-    names = lines[0].split()
-    index = {}
-    for column in COLUMNS:
-        found = [i for i, name in enumerate(names) if name in (column, f"v({column})")]
-        if len(found) != 1:
-            raise TestModeError(f"{path}: header needs one column {column}, has {names}")
-        index[column] = found[0]
-
-    time, rows = [], []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(names):
-            raise TestModeError(f"{path}:{number}: {len(fields)} fields, header has {len(names)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise TestModeError(f"{path}:{number}: not a number in {line.strip()!r}")
-        if not all(math.isfinite(value) for value in values):
-            raise TestModeError(f"{path}:{number}: value not finite")
-        if time and values[0] <= time[-1]:
-            raise TestModeError(f"{path}:{number}: time does not increase")
-        time.append(values[0])
-        rows.append({column: values[index[column]] for column in COLUMNS})
+        time, rows = count.read_waveform(path, COLUMNS)
+    except count.WaveformError as error:
+        raise TestModeError(str(error))
     if len(time) < 2:
         raise TestModeError(f"{path}: no waveform")
     return time, rows

@@ -161,19 +161,23 @@ def test_includes_are_inlined(project):
     assert not any("$ROOT" in line for line in lines)
 
 
+def run_project_deck(project):
+    return testmode.run_deck(
+        str(project / "benches" / "deck.sp"),
+        str(project / "work"),
+        str(project / "header.spice"),
+        str(project / "cells.spice"),
+        str(project),
+    )
+
+
 def test_missing_controller_image_fails(project):
     (project / "benches" / "deck.sp").write_text(
         '* deck\n.model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/missing.vvp"]\n'
         ".control\n.endc\n.end\n"
     )
     with pytest.raises(testmode.TestModeError, match="missing.vvp is missing"):
-        testmode.run_deck(
-            str(project / "benches" / "deck.sp"),
-            str(project / "work"),
-            str(project / "header.spice"),
-            str(project / "cells.spice"),
-            str(project),
-        )
+        run_project_deck(project)
 
 
 def test_ngspice_error_fails(project):
@@ -181,13 +185,7 @@ def test_ngspice_error_fails(project):
         "* deck\nR1 a 0 1k\nV1 a 0 {vdd}\nX1 a 0 nosuch\n.control\ntran 1n 10n\n.endc\n.end\n"
     )
     with pytest.raises(testmode.TestModeError, match="ngspice exited with 1"):
-        testmode.run_deck(
-            str(project / "benches" / "deck.sp"),
-            str(project / "work"),
-            str(project / "header.spice"),
-            str(project / "cells.spice"),
-            str(project),
-        )
+        run_project_deck(project)
 
 
 def test_failed_measure_fails(project):
@@ -195,10 +193,4 @@ def test_failed_measure_fails(project):
         "* deck\nR1 a 0 1k\nV1 a 0 {vdd}\n.control\ntran 1n 10n\nmeas tran crossing when v(a)=5 rise=1\n.endc\n.end\n"
     )
     with pytest.raises(testmode.TestModeError, match="ngspice error in .*out of interval"):
-        testmode.run_deck(
-            str(project / "benches" / "deck.sp"),
-            str(project / "work"),
-            str(project / "header.spice"),
-            str(project / "cells.spice"),
-            str(project),
-        )
+        run_project_deck(project)
