@@ -6,10 +6,12 @@ CONFIG := signoff/hibmon.toml
 CASES := signoff/hibmon_cases.toml
 DRAWN := ota sc_int1
 CORNER ?= tt_1v80_27
+CORNERS := tt_1v80_27 ss_1v62_m40 ff_1v98_85 ff_1v62_85
+WORST ?= ff_1v62_85
 BENCHES := ota_ac int1_loop int2_loop ota_offset ibias_startup testmode_zero
 CASE_BENCHES := clock_gap comparator_decide comparator_offset switch_settle input_track decode_step int2_settle
 
-.PHONY: typ corner mc mc-zero crossings ota-op gds layout pictures test pytest signoff
+.PHONY: typ corner mc mc-zero crossings ota-op gds layout pictures rtl logic logic-cases flow testmode sndr plots test pytest signoff
 
 # ONES COUNT AT THE TYPICAL CORNER
 typ: gds
@@ -18,7 +20,7 @@ typ: gds
 	@grep -o 'xin=[-0-9.]*: .*ones=[0-9]*' build/typ.txt | sed 's/: .*ones=/ ones = /'
 
 # EVERY BENCH AT ONE CORNER
-corner: gds
+corner: gds rtl
 	@mkdir -p build
 	for bench in $(BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
 	for bench in $(CASE_BENCHES); do $(SIGNOFF) sim $(CASES) $$bench --corner $(CORNER) || exit 1; done
@@ -29,7 +31,7 @@ mc: gds
 	$(SIGNOFF) sim $(CONFIG) ota_offset --corner tt_1v80_27 --samples 30
 
 # ZERO CODE OVER EIGHT SEEDS, OUTSIDE CI
-mc-zero: gds
+mc-zero: gds rtl
 	@mkdir -p build
 	$(SIGNOFF) sim $(CONFIG) testmode_zero --corner tt_1v80_27 --samples 8 | tee build/mc_zero.txt
 
@@ -59,10 +61,52 @@ layout: gds
 pictures: gds
 	for cell in $(DRAWN); do $(KLAYOUT_PYTHON) scripts/layout_png.py build/gds/$$cell.gds doc/$${cell}_layout.png || exit 1; done
 
+# CONTROLLER
+rtl:
+	@mkdir -p build/rtl
+	yosys -q -l build/rtl/yosys.log -p "read_slang rtl/hibmon_ctrl.sv; synth -top hibmon_ctrl; check -assert"
+	iverilog -g2012 -o build/rtl/hibmon_ctrl.vvp rtl/hibmon_ctrl.sv
+	iverilog -g2012 -s hibmon_ctrl_cosim -o build/rtl/hibmon_ctrl_cosim.vvp rtl/hibmon_ctrl_cosim.sv rtl/hibmon_ctrl.sv
+
+logic-cases:
+	$(PYTHON) -m hibmon.logic_cases
+
+logic: rtl
+	$(PYTHON) -m hibmon.logic_sim --dir build/logic_sim
+
+flow: rtl
+	$(PYTHON) -m hibmon.logic_flow --dir build/logic_flow
+
+# TEST MODE ON TRANSISTORS, THEN THE LOGIC BENCH
+# The gain code runs here and not in CI, because CI passes 30 minutes without it.
+testmode: gds rtl
+	@mkdir -p build/testmode
+	$(SIGNOFF) sim $(CONFIG) testmode_zero --out build/testmode/zero > build/testmode/zero.txt 2>&1 & zero=$$!; \
+	$(SIGNOFF) run signoff/gain_code.toml > build/testmode/gain.txt 2>&1 & gain=$$!; \
+	status=0; wait $$zero || status=1; wait $$gain || status=1; \
+	cat build/testmode/zero.txt build/testmode/gain.txt; test $$status = 0
+	$(PYTHON) -m hibmon.logic_sim --dir build/logic_sim
+	@grep -h -o '\(word\|latch_ones\)[a-z_]*=[0-9]*' build/testmode/zero.txt build/signoff/gain_code/spec/table.md build/testmode/gain.txt || true
+
+# MODEL SNDR OVER A LONG RECORD
+# The block simulations of model_sndr at every corner feed a record of 2^20 clocks.
+sndr: gds
+	$(SIGNOFF) sim $(CONFIG) model_sndr --out build/sndr
+	$(PYTHON) -m hibmon.model_bench long $(foreach corner,$(CORNERS),build/sndr/spec/model_sndr/$(corner)/blocks/blocks.json) | tee build/sndr/long.txt
+
+# DATASHEET PLOTS
+plots: sndr
+	$(SIGNOFF) sim $(CONFIG) ota_ac --corner $(WORST) --out build/plots/ota_ac
+	$(SIGNOFF) sim $(CONFIG) int1_loop --corner $(WORST) --out build/plots/int1_loop
+	PYTHONPATH=. $(PYTHON) scripts/plots.py --worst $(WORST) \
+		--blocks $(foreach corner,$(CORNERS),build/sndr/spec/model_sndr/$(corner)/blocks/blocks.json) \
+		--open-loop build/plots/ota_ac/spec/ota_ac/$(WORST)/ota_open_loop.txt \
+		--loop build/plots/int1_loop/spec/int1_loop/$(WORST)/loop_p2_mid.txt | tee build/plots/plots.txt
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: gds
+signoff: gds rtl
 	$(SIGNOFF) run signoff/ota.toml
 	$(SIGNOFF) run signoff/sc_int1.toml
 	$(SIGNOFF) run $(CONFIG)

@@ -74,6 +74,8 @@ foreach phase 1 2
     let t = (tv * ti - 1) / (tv + ti + 2)
     let tdb = db(t)
     let tph = 180 / pi * cph(t)
+    set wr_singlescale
+    wrdata loop_p{$phase}_{$name}.txt tdb tph
 
     * A measure that finds nothing leaves its impossible start value.
     let fc = -1

@@ -52,6 +52,9 @@ ac dec 20 0.01 1e9
 let gain = vdb(out) - vdb(inn)
 meas ac dc_gain_db find gain at=0.1
 meas ac ugf_hz when gain=0
+let phase_deg = 180 / pi * (cph(v(out)) - cph(v(inn)))
+set wr_singlescale
+wrdata ota_open_loop.txt gain phase_deg
 let closed = vdb(out2) - vdb(inp2)
 let closed_mid_db = -1e3
 let closed_bw_hz = -1
