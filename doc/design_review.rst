@@ -44,7 +44,7 @@ Findings
      - The noise budget left out flicker noise.
      - major
      - Pair devices of 120 um2 each. ota_ac integrates the input-referred ``.noise`` density from 15.6 Hz to 2 kHz.
-     - ota_ac noise_in_uv, sndr (model, not built yet).
+     - ota_ac noise_in_uv, and sndr, whose model takes the OTA's .noise density and its folded white term at each corner.
    * - 7
      - The CPU budget for CI did not close.
      - major
@@ -54,12 +54,12 @@ Findings
      - The gain word is not 192, and gain mode drives both integrators into the rails.
      - minor
      - The expected word comes from the model with the measured OTA curve.
-     - Not built yet: model and gain-code bench (pending).
+     - ``hibmon.model_bench words`` gives the expected words at each corner (224 and 33), and the gain-code bench of ``make testmode`` compares the transistors with them.
    * - 9
      - The count budget has less room than it seems.
      - minor
      - OTA systematic offset is 1.3 to 3.7 mV over the corners (ota_ac offset_mv), and the pair is long to cut DIBL.
-     - count_error, zero_code, the zero-code goal, model_match (pending).
+     - count_error, zero_code, the zero-code goal, model_match.
 
 Cases from the second review
 ----------------------------
@@ -79,11 +79,11 @@ Cases from the second review
    * - 2
      - No planned bench runs the gain code on transistors, so a swapped polarity or a wrong quarter count in the sc_int1 decode would pass.
      - Rule for the gain-code bench: SEL-high levels at both polarities on transistors at tt_1v80_27 and ss_1v62_m40, each count within 2 of the model. The decode itself was checked for one clock of each test-mode case against Cs1/Ci1 (within 0.5 %).
-     - Not built yet, pending with the model.
+     - The gain-code bench of ``make testmode`` at tt_1v80_27 and ss_1v62_m40, each word within 2 counts of the model (``signoff/gain_code.toml``).
    * - 3
      - The tester cannot know when WORD is valid or what a change of SEL does.
      - Rule for the controller: TEST low resets it, a synchronised change of SEL restarts it, and each polarity window begins with a reset. WORD is updated only when a window completes and is then held. The latency in clocks is given for each code.
-     - Not built yet, pending with the controller.
+     - logic_sim, with the latencies in the README.
 
 Review of the first cut
 -----------------------
@@ -154,18 +154,23 @@ The first cut was reviewed from its netlists, its whole-modulator waveforms and 
      - major
      - M6 was kept wide and in weak inversion (R1).
      - loop_pm and pole_split over the swing, ota_ac gain_high_db and gain_low_db.
+   * - F6
+     - The counts depended on the start state: after reset the first bit was the comparator's decision on a tie, and a release of RSTB in p1 gave one count more than one in p2.
+     - major
+     - decode1 forces the DAC bit low while RSTB is low and through the first p2 after it rises, with a master latch in p2d ahead of its hold latch so that a release right at the CLK fall cannot pass into that p2. The controller releases RSTB only at a falling edge of CLK, and the model starts from the same forced state with its noise off.
+     - reset_release (RSTB 0.3 to 100 ns after the CLK fall, at every corner), count_error and the first eight counted bits of mod_dc (equal at every corner), model_match (model_count runs mod_dc at ±0.5 Vref beside the model), the gain-code bench of ``make testmode``, and the pytest cases that check the ideal loop's first bits from reset against a hand calculation.
    * - F7
      - A difference of two gain windows needs 513 codes in a 9-bit WORD.
      - major
-     - WORD is the ones count of one window and POL tells its polarity.
-     - The controller's bench, not built yet (pending).
+     - WORD is the unsigned ones count of one window and POL tells its polarity.
+     - logic_sim (both gain windows with POL, against the model's bit streams in ``tests/cases/logic``) and the gain-code bench of ``make testmode``, which compares each window on transistors with the model's word.
    * - F8
-     - The controller's sequences were open: TEST released asynchronously, latency without the synchroniser, DONE held through a restart.
+     - The controller's sequences were open: TEST released asynchronously, latency without the synchroniser, DONE held through a restart, and CI's zero code taken with static levels.
      - major
-     - The rules are written for the controller.
-     - logic_sim and zero_code with the controller co-simulated, not built yet (pending).
+     - TEST passes a reset synchroniser, a synchronised SEL change restarts the controller and clears DONE, the four core lines change only at a falling edge of CLK, and the latencies are given from the pin edge.
+     - logic_sim (SEL changed and TEST dropped mid-window, TEST released at six offsets in the period with the latency checked, a monitor on the core lines, and the reset test for unknown outputs), the planted fault ``tests/faults/ctrl_sel_unsynchronised.patch``, and zero_code with the controller co-simulated through d_cosim at every corner.
    * - F9
      - CI's time did not close with every planned run.
      - minor
-     - Forced time points were tried in place of trtol = 1 and were slower (see the note on mod_dc time points). The gain-code bench may become a make target.
-     - The analysis time printed by mod_dc and the CI wall time in the README.
+     - model_count runs only the block simulations that a count needs (DC curves, settling and the comparator) beside its two transistor runs, and the gain-code bench runs in ``make testmode`` outside CI, because the whole-modulator runs alone take CI past 30 minutes (see the README).
+     - The CI wall time in the README and the cpu_time row of ``signoff/pending``.
