@@ -86,7 +86,7 @@ testmode: gds rtl
 	status=0; wait $$zero || status=1; wait $$gain || status=1; \
 	cat build/testmode/zero.txt build/testmode/gain.txt; test $$status = 0
 	$(PYTHON) -m hibmon.logic_sim --dir build/logic_sim
-	@grep -h -o '\(word\|latch_ones\)[a-z_]*=[0-9]*' build/testmode/zero.txt build/signoff/gain_code/spec/table.md build/testmode/gain.txt || true
+	@grep -H '\(word\|latch_ones\|gain_diff\)[a-z_]* = ' build/signoff/gain_code/spec/gain_code/*/command.log
 
 # MODEL SNDR OVER A LONG RECORD
 # The block simulations of model_sndr at every corner feed a record of 2^20 clocks.

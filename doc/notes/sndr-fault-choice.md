@@ -14,12 +14,16 @@ The planted circuit fault must be a slip in a block that the model reads and mus
 | pair width 6 um for 60 um | tt_1v80_27 | | | the OTA's DC curve has no point at VCM, no figure |
 | sink 2 units for 24 | tt_1v80_27 | | | integrator 1 steps the wrong way, no figure |
 | Miller capacitor width 3.88 um for 38.8 um | tt_1v80_27 | | | integrator 1 steps the wrong way, no figure |
-| sink 4 units for 24 | ff_1v62_85 | 76.0 | 9.8, 26.2 | missed |
+| sink 4 units for 24 | all four | 46.1 at tt_1v80_27, 75.9 at ff_1v62_85 | 872 and 26.6 of distortion | missed at two corners, but at ss_1v62_m40 integrator 1 steps 35 mV past its table value, so the bench gives no figure and the fault is not counted as caught |
+| sink 12 units for 24 | all four | 85.7 at worst | | met |
+| sink 8 units for 24 | all four | 75.3 at ss_1v62_m40, 85.3 at worst elsewhere | 29.3 of distortion at ss_1v62_m40 | missed at ss_1v62_m40, figures at every corner |
+
+The last three rows were run at all four corners (`signoff sim signoff/hibmon.toml model_sndr` on a copy of the tree with the layout changed).
 
 ## Cause
 
-The in-band noise is mostly kT/C of Cs1 and the mirror's flicker noise, so the input pair's area moves it little. The distortion grows only where the second stage loses its headroom or its current, which happens at ff_1v62_85.
+The in-band noise is mostly kT/C of Cs1 and the mirror's flicker noise, so the input pair's area moves it little. The distortion grows only where the second stage loses its headroom or its current, at ff_1v62_85 for a narrow second stage and at ss_1v62_m40 for a weak sink.
 
 ## Fix
 
-`tests/faults/ota_sink_units.patch` types the first OTA's sink as 4 units in the schematic and in the layout. model_sndr reads 76.0 dB at ff_1v62_85 with it, so the sndr row fails.
+`tests/faults/ota_sink_units.patch` sizes the first OTA's sink as 8 units in the schematic and in the layout. model_sndr reads 75.3 dB at ss_1v62_m40 with it, so the sndr row fails.
