@@ -2,6 +2,8 @@
 
 hibmon is a second-order switched-capacitor delta-sigma modulator for the diagnostic monitor of an optical transceiver, designed at transistor level on SKY130 (sky130A). It samples at 1.024 MHz with an oversampling ratio of 256, so the signal band is 2 kHz, and it runs from one supply of 1.62 to 1.98 V between -40 and 85 C. The full scale is ±0.5 V about VCM = VDD/2, and the bit stream leaves on DOUT.
 
+The datasheet, with the pins, operating conditions, results at every corner and the main curves, is `doc/datasheet.md`.
+
 The loop has the Boser-Wooley form with two delaying integrators of coefficient 0.5. Each integrator is a switched-capacitor network around a two-stage Miller OTA with a nulling resistor, a StrongARM comparator takes the sign of the second integrator at the start of p1, and the bit selects VREFP or VREFN for both sampling capacitors in the following p2. The first integrator (ota and sc_int1) is drawn in Magic and signed off on its extracted netlist.
 
 ```
@@ -26,6 +28,7 @@ The loop has the Boser-Wooley form with two delaying integrators of coefficient 
 | comparator | `cells/comparator.spice` | StrongARM latch, stage inverters, set-reset latch, bit-line buffers | schematic |
 | clockgen | `cells/clockgen.spice` | NAND non-overlap generator with delayed phases p1d and p2d | schematic |
 | ibias | `cells/ibias.spice` | weak-inversion beta multiplier (N = 8, res_high_po) with a start-up branch that shuts off | schematic |
+| hibmon_ctrl | `rtl/hibmon_ctrl.sv`, `flow/` | test-mode controller: reset synchroniser, SEL synchroniser, window sequencer and ones counter, 38 flip-flops | SystemVerilog, placed and routed on sky130hd |
 
 `top/integrator1.spice`, `top/integrator2.spice` and `top/hibmon.spice` only connect the leaves.
 
@@ -37,18 +40,43 @@ The loop has the Boser-Wooley form with two delaying integrators of coefficient 
 | vcm | in | mid-supply reference, VDD/2 |
 | vrefp, vrefn | in | VCM + 0.5 V and VCM - 0.5 V |
 | clk | in | 1.024 MHz clock; high is p1 |
-| rstb | in | low resets both integrators and forces the DAC bit low; released 2 ns after a falling edge of clk |
+| rstb | in | low resets both integrators and forces the DAC bit low; it rises at a falling edge of clk, and decode1 keeps the bit forced through the p2 that starts there |
 | tm_short | in | high makes all four quarters of Cs1 sample VCM (zero code) |
 | tm_cal | in | high makes three quarters sample VREFP or VREFN and the fourth VCM (gain code) |
 | tm_pol | in | with tm_cal, high selects VREFP (+3/4 Vref) |
 | dout | out | the comparator's bit, decided at the rising edge of p1 and valid through p2 |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
-The test-mode lines and rstb must change only in p2, at the falling edge of clk, because decode1 gates them with p1d. While rstb is low, and through the first p2 after it rises, decode1 forces the DAC bit of both integrators low (VREFN), so every run starts from the same state. The test-mode controller that will drive these lines is not built yet, and the benches drive them through 1 kohm.
+The test-mode lines and rstb must change only in p2, at the falling edge of clk, because decode1 gates them with p1d. While rstb is low, and through the first p2 after it rises, decode1 forces the DAC bit of both integrators low (VREFN), so every run starts from the same state. In normal operation (TEST low) the controller holds rstb high and the test-mode lines low. The benches of normal operation drive these lines through 1 kohm, and the test-mode benches through the controller, co-simulated with d_cosim and Icarus, and a sky130_fd_sc_hd__buf_2 on each line.
+
+Test-mode controller (`hibmon_ctrl`), every register on the falling edge of clk:
+
+| Pin | Direction | Function |
+|---|---|---|
+| test | in | high enables the test mode; low resets the controller at once, and a two-flop synchroniser releases it |
+| sel | in | low zero code (tm_short), high gain code (tm_cal, windows alternating +3/4 then -3/4 Vref); two flops, and a change restarts the controller and clears done |
+| dout | in | the comparator's bit, sampled at the falling edge of clk |
+| tm_short, tm_cal, tm_pol, rstb | out | to the core; each window starts with two clocks of rstb low |
+| word[8:0] | out | ones count of the last completed 256-clock window, held until the next one completes |
+| done | out | rises when word is written |
+| pol | out | polarity of the window in word, high for +3/4 Vref |
+
+Latency from the pin edge, where d is the time from the pin edge to the next falling edge of clk (0 < d <= T, T = 976.6 ns):
+
+| From | To | Clocks | Time |
+|---|---|---|---|
+| test rises, or sel changes | rstb falls, done cleared | 2 + d/T | 2.0 to 3.0 clocks |
+| test rises, or sel changes | done rises | 260 + d/T | 253.9 to 254.9 us |
+| a word written | the next word written (gain code: the other polarity) | 258 | 252.0 us |
+| rstb rises | first counted sample | 1 | |
+| test falls | done, word and pol cleared | at once | |
+| test falls | tm_short, tm_cal, tm_pol low, rstb high | d/T | up to 1 clock |
+
+logic_sim measured 260.017 clocks from a pin edge 960 ns after a falling edge and 260.990 clocks from one 10 ns after.
 
 ## Results
 
-Every figure below comes from the `signoff run` of each configuration inside `.ci/run` on a clean clone of commit 633092f on 2026-12-25, unless its row names another run. In every bench that holds ota or sc_int1, those two cells were simulated from their Magic extraction (capacitance only) and the other cells from their schematics. signoff labels such a figure "on the schematic", because some cells of the bench are schematic.
+Every figure below comes from the `signoff run` of each configuration inside `.ci/run` on a clean clone of commit e0d5d0e on 2026-12-25, unless its row names another run. In every bench that holds ota or sc_int1, those two cells were simulated from their Magic extraction (capacitance only) and the other cells from their schematics. signoff labels such a figure "on the schematic", because some cells of the bench are schematic. The model's figures come from block simulations run the same way at each corner.
 
 Locked rows of the specification (`signoff/hibmon.toml`):
 
@@ -61,14 +89,29 @@ Locked rows of the specification (`signoff/hibmon.toml`):
 | ones at -0.5, 0, +0.5 Vref | mod_dc | | 65, 129, 192 | 65, 129, 192 | 65, 129, 192 | 65, 129, 192 |
 | first eight counted bits at -0.5, 0, +0.5 Vref | mod_dc | equal at every corner | 11000000, 11001100, 11101101 | same | same | same |
 | count_typ, count_error (counts) | mod_dc | <= 3 | 1 | 1 | 1 | 1 |
-| supply_current (uA) at -0.5, 0, +0.5 Vref | mod_dc | <= 500 (stretch 300) | 105.8, 108.0, 110.0 | | | |
+| supply_current (uA) at -0.5, 0, +0.5 Vref | mod_dc | <= 500 (stretch 300) | 105.8, 108.0, 110.1 | | | |
 | bias_startup (%) | ibias_startup | <= 5 | 0.0002 | 0.0003 | 0.015 | 0.016 |
-| zero_code (LSB) | testmode_zero | <= 4 | 0 | 0 | 0 | 0 |
+| zero_code (LSB), controller co-simulated | testmode_zero | <= 4 | 0 | 0 | 0 | 0 |
+| WORD and the latch's ones count | testmode_zero | equal | 128, 128 | 128, 128 | 128, 128 | 128, 128 |
 | ota_offset, sigma of 30 seeds (mV) | ota_offset | stretch, no limit | 1.43 | | | |
 | zero_code_with_offset (goal), worst zero code plus 3 sigma | | <= 6 | 1.10 | | | |
-| sndr, model_match, logic and flow rows | | | not built | | | |
+| sndr (dB), 2^17 clocks | model_sndr | >= 80 (stretch 86) | 86.45 | 87.63 | 85.72 | 85.73 |
+| in-band noise and distortion (uV rms) | model_sndr | | 8.43, 0 | 7.31, 0.82 | 9.17, 0 | 9.15, 0 |
+| model_match (counts), worse of ±0.5 Vref | model_count | <= 2 | 1 | 0 | 0 | 1 |
+| ones at -0.5, +0.5 Vref, transistors and model | model_count | | 65, 192 and 65, 193 | 65, 192 and 65, 192 | 65, 192 and 65, 192 | 65, 192 and 65, 193 |
+| logic_failures, logic_unknown | logic_sim | 0, 0 | 0, 0 | | | |
+| flow_setup_slack, flow_hold_slack (ns), flow_violations | logic_flow | >= 0, >= 0, 0 | 19.38, 0.111, 0 | | | |
 
-The supply current of 110 uA uses the whole of the 110 uA budget of the plan, and a quarter of the specification's stretch limit.
+The supply current of 110 uA uses the whole of the 110 uA budget of the plan, and a quarter of the specification's stretch limit. The stretch row of 86 dB is missed by 0.3 dB at both ff corners, where the first OTA's noise is above its aim. The logic and flow rows stand at tt_1v80_27 only, because Icarus has no corner and the flow times its own slow and fast Liberty corners.
+
+The gain code runs in `make testmode` and not in CI (see below). Its run of `signoff run signoff/gain_code.toml` on the tree of commit 8c43a72 gave SIGNOFF PASS:
+
+| Row | Bench | Limit | tt_1v80_27 | ss_1v62_m40 |
+|---|---|---|---|---|
+| gain words, +3/4 and -3/4 Vref, controller co-simulated | gain_code | | 224, 33 | 224, 33 |
+| the model's expected words | gain_code | | 224, 33 | 224, 33 |
+| the latch's ones counts | gain_code | equal to WORD | 224, 33 | 224, 33 |
+| gain_code (counts), worse window | gain_code | <= 2 | 0 | 0 |
 
 The project's own rows (`signoff/hibmon_cases.toml`, which adds fs_1v98_85 as a fifth corner):
 
@@ -83,9 +126,10 @@ The project's own rows (`signoff/hibmon_cases.toml`, which adds fs_1v98_85 as a 
 | ota_systematic_offset (mV) | ota_ac | ± 2 | 0.04 | -0.07 | 0.18 | 0.11 | 0.27 |
 | int2_crossover, p2 (MHz) | int2_loop | >= 2 | 4.95 | 4.10 | 5.98 | 5.70 | 5.96 |
 | int2_residual (%) | int2_settle | <= 1 | 0.071 | 0.19 | 0.038 | 0.062 | 0.033 |
-| switch_residual, spread of the p2 residual (ppm) | switch_settle | <= 200 | 14 | 136 | 4.7 | 7.1 | 2.3 |
+| switch_residual, spread of the p2 residual (ppm) | switch_settle | <= 200 | 11.6 | 139 | 4.1 | 4.7 | 2.7 |
 | track_tau, VIN 0.75 to 1.1 V (ns) | input_track | <= 20 | 3.47 | 12.7 | 1.57 | 3.58 | 2.25 |
 | decode_step (%) | decode_step | <= 1 | 0.48 | 0.45 | 0.54 | 0.51 | 0.52 |
+| reset_release (cases), RSTB 0.3 to 100 ns after the CLK fall | reset_release | 0 | 0 | 0 | 0 | 0 | 0 |
 
 Figures that the design reviews asked for:
 
@@ -103,9 +147,9 @@ Figures that the design reviews asked for:
 | Loop crossover, integrator 2, p1 / p2, worst (MHz) | int2_loop | 6.39 / 4.95 | 5.33 / 4.10 | 7.63 / 5.98 | 7.25 / 5.70 |
 | Second integrator, p2d to 90 % of a 0.6 V step (ns) | int2_settle | 97.5 | 195 | 71.0 | 74.9 |
 | Comparator kickback into the second integrator's output (mV) | comparator_decide | 8.7 | 5.6 | 12.0 | 8.8 |
-| Analysis time of one run (s) | mod_dc | 606 to 631 | 610 to 664 | 572 to 606 | 597 to 613 |
+| Analysis time of one run (s) | mod_dc | 668 to 718 | 662 to 734 | 508 to 691 | 533 to 549 |
 
-The ota_op figures are from `make ota-op` at commit ec5bcd0, whose cells are those of commit 633092f. The analysis times were taken with eight runs sharing the machine. The OTA noise and the slewing of the second integrator are on the pending list, with their notes in `doc/notes/`.
+The ota_op figures are from `make ota-op` at commit ec5bcd0, whose cells are those of commit 633092f. The analysis times were taken in CI, where the 24 whole-modulator runs of mod_dc, testmode_zero and model_count share the machine eight at a time. The OTA noise and the slewing of the second integrator are on the pending list, with their notes in `doc/notes/`.
 
 Drawn cells, each signed off by its own configuration of kind analog:
 
@@ -120,7 +164,7 @@ The crossing corners are in `doc/crossings.md`, and the mismatch runs in `doc/mi
 
 ## Running
 
-The project needs ngspice 45, Magic, netgen and KLayout, the sky130A PDK under `$PDK_ROOT`, Python 3 with pytest, and `signoff`, the sign-off command of this workplace, which judges every row against the locked limits in `signoff/hibmon.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. Until then every unmet row and every part not built yet stands in `signoff/pending` with its reason.
+The project needs ngspice 45 with its d_cosim code model, Icarus Verilog, Yosys, OpenROAD-flow-scripts under `$FLOW_HOME`, Magic, netgen and KLayout, the sky130A PDK under `$PDK_ROOT`, Python 3 with the packages of `requirements.txt`, and `signoff`, the sign-off command of this workplace, which judges every row against the locked limits in `signoff/hibmon.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. Until then every unmet row and every part not built yet stands in `signoff/pending` with its reason.
 
 ```
 make typ        # mod_dc at tt_1v80_27, prints the ones count at -0.5, 0 and +0.5 Vref
@@ -136,8 +180,15 @@ make layout     # draws ota and sc_int1 in Magic, then DRC, LVS, extraction and 
 | `make crossings` | the short benches at the eleven crossing corners, from a configuration written into `build/`, outside CI |
 | `make ota-op` | the first OTA's saturation voltages on the schematic, outside CI |
 | `make pictures` | the layout pictures in `doc/` |
+| `make rtl` | checks the controller with Yosys and compiles it and its d_cosim wrapper with Icarus |
+| `make logic` | logic_sim, the controller's self-checking testbench around the model's bit streams |
+| `make flow` | logic_flow, the controller through OpenROAD on sky130hd at its slow and fast corners |
+| `make testmode` | testmode_zero at every corner and the gain code at tt_1v80_27 and ss_1v62_m40 (`signoff/gain_code.toml`), both with the controller co-simulated, then logic_sim |
+| `make sndr` | model_sndr at every corner, then the model over 2^20 clocks from the same block simulations |
+| `make plots` | the datasheet's plots in `doc/`, from `make sndr` and the ota_ac and int1_loop runs at the worst corner |
+| `make logic-cases` | rewrites `tests/cases/logic/` from the model |
 
-The whole of `.ci/run` on a clean clone of commit 633092f, with an empty HOME, took 25 min 35 s of wall time on 8 cores and exited 0. signoff/hibmon.toml took 21 min of it, most of that in the 16 whole-modulator runs.
+The whole of `.ci/run` on a clean clone of commit e0d5d0e, with an empty HOME, took 35 min 51 s of wall time on 8 cores, sharing the machine for its first 20 minutes with the gain-code run. `signoff/hibmon.toml` took 33 min of it, most of that in the 24 whole-modulator runs. Every row of the specification passed, and the run failed only on the planted sndr fault, which with 4 sink units left one corner without a figure and was resized to 8 units in commit a1fb20e. The gain-code bench would add two runs of 1361 and 1367 s of analysis (tt_1v80_27 and ss_1v62_m40, each two windows long), so it runs in `make testmode` and not in CI.
 
 ## Layout of the repository
 
@@ -147,8 +198,10 @@ The whole of `.ci/run` on a clean clone of commit 633092f, with an empty HOME, t
 | `top/` | parents that connect the leaves |
 | `layout/` | Magic scripts of the drawn cells |
 | `benches/` | plain ngspice testbenches, one for each figure |
-| `hibmon/` | Python: the ones count of a transistor run, and the crossing-corner configuration |
-| `scripts/` | the layout picture script |
+| `rtl/` | the test-mode controller, its testbench and its d_cosim wrapper |
+| `flow/` | OpenROAD-flow-scripts configuration and constraints of the controller |
+| `hibmon/` | Python: the loop model and its benches, the block simulations behind it, the ones count of a transistor run, the test-mode records, the logic bench and flow scripts, and the crossing-corner configuration |
+| `scripts/` | the layout picture and datasheet plot scripts |
 | `signoff/` | configurations, the locked limits and the pending list |
 | `tests/` | pytest tests and the planted faults |
-| `doc/` | design review table, crossings, mismatch, notes on design failures, layout pictures |
+| `doc/` | datasheet, design review table, crossings, mismatch, notes on design failures, plots |

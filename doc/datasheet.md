@@ -1,0 +1,121 @@
+# hibmon datasheet
+
+hibmon is a second-order, one-bit switched-capacitor delta-sigma modulator for the diagnostic monitor of an optical transceiver, built at transistor level on SKY130 (sky130A). It samples at 1.024 MHz with an oversampling ratio of 256, so the signal band is 2 kHz, and it runs from one supply of 1.62 to 1.98 V between -40 and 85 C. The input full scale is ±0.5 V about VCM = VDD/2, and the bit stream leaves on DOUT for an off-block decimation filter. A small test-mode controller, `hibmon_ctrl`, resets the loop and counts ones over 256-clock windows, so that a tester can read the zero code and the gain code without the filter.
+
+```
+            VREFP VREFN VCM                 VREFP VREFN VCM
+                 |    |   |                      |    |   |
+ VIN ──> [ sc_int1 + ota ] ── v1 ──> [ sc_int2 + ota2 ] ── v2 ──> [ comparator ] ── DOUT
+             ^ gates  (0.5)               ^ gates  (0.5)               ^          |
+ TM_* RSTB ──> [ decode1 ] <── bit, p1d, p2d ─── dbit ─────────────────┼──────────┘
+ CLK ──> [ clockgen ] ── p1 p1d p2 p2d ────────────────────────────────┘ (strobe = p1)
+ VDD ──> [ ibias ] ── ib1 (2 uA), ib2 (1 uA) ──> ota, ota2
+ TEST SEL DOUT ──> [ hibmon_ctrl ] ── TM_SHORT TM_CAL TM_POL RSTB, WORD[8:0], DONE, POL
+```
+
+The loop has the Boser-Wooley form. Both integrators delay and have a coefficient of Cs/Ci = 0.5, the comparator takes the sign of v2 at the rising edge of CLK, and the bit selects VREFP or VREFN for both sampling capacitors in the following p2 (CLK low).
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| vin | in | input, VCM ± 0.5 V full scale |
+| vcm | in | mid-supply reference, VDD/2 |
+| vrefp, vrefn | in | VCM + 0.5 V and VCM - 0.5 V |
+| clk | in | 1.024 MHz clock, high is p1 |
+| dout | out | the comparator's bit, decided at the rising edge of clk and valid through p2 |
+| test | in | high enables the test mode, low resets the controller |
+| sel | in | test code, low for the zero code and high for the gain code |
+| word[8:0] | out | ones count of the last completed 256-clock window (0 to 256) |
+| done | out | rises when word is written, cleared by a restart |
+| pol | out | polarity of the window that word holds, high for +3/4 Vref |
+| vdd, vss | supply | 1.62 to 1.98 V |
+
+The controller drives the core's rstb, tm_short, tm_cal and tm_pol lines, which are internal once the controller is placed. They change only at the falling edge of clk, because decode1 gates them with p1d.
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply, VDD | 1.62 | 1.80 | 1.98 | V |
+| Temperature | -40 | 27 | 85 | C |
+| Clock | | 1.024 | | MHz |
+| Oversampling ratio | | 256 | | |
+| Signal band | | 2 | | kHz |
+| Full scale, VREFP - VCM | | 0.5 | | V |
+| Input for the SNDR rows | | -6 | | dBFS |
+
+The four sign-off corners are tt_1v80_27, ss_1v62_m40 (passives high), ff_1v98_85 and ff_1v62_85 (passives low). fs_1v98_85 is a fifth corner of the block checks, because the first OTA's mirror is tightest there.
+
+## Normal operation
+
+Each figure below names where it comes from: the model (`hibmon/model.py`, fed with block simulations at the corner), the schematic, or the extracted layout. In every transistor bench that holds ota or sc_int1, those two cells are simulated from their Magic extraction and the others from their schematics. The figures come from the `signoff run` of `signoff/hibmon.toml` inside `.ci/run` on a clean clone of commit e0d5d0e, and the 2^20-clock figures from `make sndr` on commit a1fb20e.
+
+| Figure | Source | Limit | tt_1v80_27 | ss_1v62_m40 | ff_1v98_85 | ff_1v62_85 |
+|---|---|---|---|---|---|---|
+| SNDR at -6 dBFS in 2 kHz, 2^17 clocks (dB) | model, model_sndr | >= 80 (stretch 86) | 86.45 | 87.63 | 85.72 | 85.73 |
+| in-band noise, 2^17 clocks (uV rms) | model, model_sndr | | 8.43 | 7.31 | 9.17 | 9.15 |
+| in-band distortion, 2^17 clocks (uV rms) | model, model_sndr | | 0 | 0.82 | 0 | 0 |
+| SNDR, 2^20 clocks (dB) | model, make sndr | | 86.39 | 87.56 | 85.66 | 85.55 |
+| in-band noise, 2^20 clocks (uV rms) | model, make sndr | | 8.48 | 7.41 | 9.22 | 9.34 |
+| in-band distortion, 2^20 clocks (uV rms) | model, make sndr | | 0.43 | 0.23 | 0.52 | 0.48 |
+| ones of 256 at -0.5, 0, +0.5 Vref | schematic + extracted, mod_dc | | 65, 129, 192 | 65, 129, 192 | 65, 129, 192 | 65, 129, 192 |
+| count error (counts) | schematic + extracted, mod_dc | <= 3 | 1 | 1 | 1 | 1 |
+| model against transistors at ±0.5 Vref (counts) | model and schematic + extracted, model_count | <= 2 | 1 | 0 | 0 | 1 |
+| supply current at 1.8 V, 27 C (uA) | schematic + extracted, mod_dc | <= 500 (stretch 300) | 105.8, 108.0, 110.1 | | | |
+| first OTA DC gain (dB) | extracted, ota_ac | >= 60 | 65.9 | 65.4 | 64.1 | 63.9 |
+| integrator 1 phase margin (deg) | extracted, int1_loop | >= 60 | 84.8 | 84.5 | 83.1 | 76.8 |
+| integrator 1 pole split (x) | extracted, int1_loop | >= 4 | 5.36 | 6.59 | 4.63 | 4.89 |
+| integrator 2 phase margin (deg) | schematic, int2_loop | >= 60 | 75.3 | 77.0 | 73.6 | 72.9 |
+| bias start-up error (%) | schematic, ibias_startup | <= 5 | 0.0002 | 0.0003 | 0.015 | 0.016 |
+
+The noise terms are estimates from one seeded record. The two bins at DC (below 15.6 Hz for 2^17 clocks and 2 Hz for 2^20) take the mean of the bins beside them, so the flicker noise below the record's resolution is not in the figure. The ideal loop alone leaves 1.5 uV (2^17) and 1.8 uV (2^20), and the sidelobes of the Kaiser window (beta 20) leak the shaped noise into the band at least 115 dB below it.
+
+The model's in-band noise is the sum of kT/C of both phases of Cs1 (2kT/Cs1 for each sample), the first OTA's `.noise` density below fs/2, its white noise folded from the p2 closed-loop bandwidth and spread evenly over 0 to fs/2, the kT/C of Cs2, and the loop's own quantization noise. The distortion comes from the OTAs' DC transfer curves, swept in 5 mV steps over the whole output range, and from each integrator's settling residual against the step. The stretch row of 86 dB is missed by 0.3 dB at ff_1v98_85 and ff_1v62_85, where the first OTA's noise is above its 4.5 uV aim (see the OTA noise budget note).
+
+![model spectrum](spectrum.png)
+
+![SNDR against input level](sndr_level.png)
+
+The SNDR peaks at 89.2 dB near -2 dBFS, and at 0 dBFS the loop overloads (61.6 dB). The level sweep is from `make plots` at ff_1v62_85, the worst corner, on commit a1fb20e.
+
+![first OTA open loop and integrator 1 loop gain](ota_loop.png)
+
+![first OTA DC transfer](ota_dc.png)
+
+## Test mode
+
+With TEST high, the controller resets both integrators for two clocks and then counts ones over 256 clocks into WORD. DOUT is sampled at the falling edge of CLK, and the samples at the 1st to 256th falling edges after the edge where RSTB rises are counted. SEL low selects the zero code, in which all four quarters of Cs1 sample VCM and the ideal word is 128. SEL high selects the gain code, in which three quarters of Cs1 sample VREFP or VREFN and the fourth samples VCM, an input of ±3/4 Vref. The controller then alternates the two polarities, +3/4 first, each window with its own reset, and POL tells which one WORD holds. The tester takes the difference of the two words, in which the offset cancels. Near the rails both integrators clip at 3/4 Vref, so the expected words come from the model with its noise off and the transistors' own offsets.
+
+| From | To | Clocks | Time |
+|---|---|---|---|
+| TEST rises, or SEL changes | RSTB falls, DONE cleared | 2.0 to 3.0 | |
+| TEST rises, or SEL changes | DONE rises | 260.0 to 261.0 | 253.9 to 254.9 us |
+| a word written | the next word written | 258 | 252.0 us |
+| TEST falls | DONE, WORD and POL cleared | at once | |
+| TEST falls | test lines low, RSTB high | up to 1 | |
+
+The spread of one clock comes from where in the period the pin changes. One count is Vref/128 = 3.906 mV referred to the input.
+
+| Figure | Source | Limit | tt_1v80_27 | ss_1v62_m40 | ff_1v98_85 | ff_1v62_85 |
+|---|---|---|---|---|---|---|
+| zero code, WORD (controller co-simulated) | schematic + extracted, testmode_zero | 128 ± 4 | 128 | 128 | 128 | 128 |
+| expected gain words, +3/4 and -3/4 Vref | model, model_bench words | | 224, 33 | 224, 33 | 224, 33 | 224, 33 |
+| gain words on transistors (controller co-simulated) | schematic + extracted, make testmode | model ± 2 | 224, 33 | 224, 33 | not run | not run |
+| controller checks failed, outputs unknown after reset | RTL in Icarus, logic_sim | 0, 0 | 0, 0 | | | |
+| controller setup and hold slack, violations | OpenROAD on sky130hd, logic_flow | >= 0, >= 0, 0 | 19.38, 0.111, 0 | | | |
+
+## Layout
+
+The first integrator's OTA and its capacitor and switch array are drawn in Magic from the kit's device generators and pass DRC (Magic and KLayout), LVS and extraction in their own configurations. The other cells are schematics.
+
+| Cell | Area (um2) | Row on the extracted cell |
+|---|---|---|
+| ota | 8602 | DC gain with 3 pF of MIM load, 63.3 dB at worst |
+| sc_int1 | 8857 | Ci1/Cs1 capacitor ratio 0.4992 to 0.4994 |
+
+![ota layout](ota_layout.png) ![sc_int1 layout](sc_int1_layout.png)
+
+## Open items
+
+Every figure that is not met stands in `signoff/pending` with its best value. At the time of writing these are the first OTA's noise against its 4.5 uV aim (and with it the 86 dB stretch row at the two ff corners), its gain and saturation voltage at the +0.68 V swing point at ff_1v62_85, the unsimulated mirror pole, the slew of the second integrator's largest steps at ss_1v62_m40, the run time of one whole-modulator transient, and a tool limit on the crossing corners of the passives.
