@@ -76,7 +76,7 @@ logic_sim measured 260.017 clocks from a pin edge 960 ns after a falling edge an
 
 ## Results
 
-Every figure below comes from the `signoff run` of each configuration inside `.ci/run` on a clean clone of commit e0d5d0e on 2026-12-25, unless its row names another run. In every bench that holds ota or sc_int1, those two cells were simulated from their Magic extraction (capacitance only) and the other cells from their schematics. signoff labels such a figure "on the schematic", because some cells of the bench are schematic. The model's figures come from block simulations run the same way at each corner.
+Every figure below comes from the `signoff run` of each configuration inside `.ci/run` on a clean clone of commit 6fcee33 on 2026-12-25, unless its row names another run. In every bench that holds ota or sc_int1, those two cells were simulated from their Magic extraction (capacitance only) and the other cells from their schematics. signoff labels such a figure "on the schematic", because some cells of the bench are schematic. The model's figures come from block simulations run the same way at each corner.
 
 Locked rows of the specification (`signoff/hibmon.toml`):
 
@@ -147,7 +147,8 @@ Figures that the design reviews asked for:
 | Loop crossover, integrator 2, p1 / p2, worst (MHz) | int2_loop | 6.39 / 4.95 | 5.33 / 4.10 | 7.63 / 5.98 | 7.25 / 5.70 |
 | Second integrator, p2d to 90 % of a 0.6 V step (ns) | int2_settle | 97.5 | 195 | 71.0 | 74.9 |
 | Comparator kickback into the second integrator's output (mV) | comparator_decide | 8.7 | 5.6 | 12.0 | 8.8 |
-| Analysis time of one run (s) | mod_dc | 668 to 718 | 662 to 734 | 508 to 691 | 533 to 549 |
+| Analysis time of one run (s) | mod_dc | 486 to 508 | 490 to 529 | 495 to 499 | 506 to 529 |
+| Analysis time of one run (s) | testmode_zero | 677 | 629 | 619 | 574 |
 
 The ota_op figures are from `make ota-op` at commit ec5bcd0, whose cells are those of commit 633092f. The analysis times were taken in CI, where the 24 whole-modulator runs of mod_dc, testmode_zero and model_count share the machine eight at a time. The OTA noise and the slewing of the second integrator are on the pending list, with their notes in `doc/notes/`.
 
@@ -188,7 +189,7 @@ make layout     # draws ota and sc_int1 in Magic, then DRC, LVS, extraction and 
 | `make plots` | the datasheet's plots in `doc/`, from `make sndr` and the ota_ac and int1_loop runs at the worst corner |
 | `make logic-cases` | rewrites `tests/cases/logic/` from the model |
 
-The whole of `.ci/run` on a clean clone of commit e0d5d0e, with an empty HOME, took 35 min 51 s of wall time on 8 cores, sharing the machine for its first 20 minutes with the gain-code run. `signoff/hibmon.toml` took 33 min of it, most of that in the 24 whole-modulator runs. Every row of the specification passed, and the run failed only on the planted sndr fault, which with 4 sink units left one corner without a figure and was resized to 8 units in commit a1fb20e. The gain-code bench would add two runs of 1361 and 1367 s of analysis (tt_1v80_27 and ss_1v62_m40, each two windows long), so it runs in `make testmode` and not in CI.
+The whole of `.ci/run` on a clean clone of commit 6fcee33, with an empty HOME, took 37 min 40 s of wall time on 8 cores and exited 0, with SIGNOFF PASS for ota, sc_int1, hibmon and hibmon_cases. `signoff/hibmon.toml` took 33 min of it, most of that in the 24 whole-modulator runs of mod_dc, testmode_zero and model_count, whose analysis times were 486 to 724 s. That is past the 30 minutes that CI may take, so the gain-code bench, which would add two runs of 1361 and 1367 s of analysis (tt_1v80_27 and ss_1v62_m40, each two windows long), runs in `make testmode` and not in CI. An earlier run of commit e0d5d0e passed every row of the specification and failed only on the planted sndr fault, which with 4 sink units left one corner without a figure. It was resized to 8 units in commit a1fb20e.
 
 ## Layout of the repository
 

@@ -49,7 +49,7 @@ The four sign-off corners are tt_1v80_27, ss_1v62_m40 (passives high), ff_1v98_8
 
 ## Normal operation
 
-Each figure below names where it comes from: the model (`hibmon/model.py`, fed with block simulations at the corner), the schematic, or the extracted layout. In every transistor bench that holds ota or sc_int1, those two cells are simulated from their Magic extraction and the others from their schematics. The figures come from the `signoff run` of `signoff/hibmon.toml` inside `.ci/run` on a clean clone of commit e0d5d0e, and the 2^20-clock figures from `make sndr` on commit a1fb20e.
+Each figure below names where it comes from: the model (`hibmon/model.py`, fed with block simulations at the corner), the schematic, or the extracted layout. In every transistor bench that holds ota or sc_int1, those two cells are simulated from their Magic extraction and the others from their schematics. The figures come from the `signoff run` of `signoff/hibmon.toml` inside `.ci/run` on a clean clone of commit 6fcee33, and the 2^20-clock figures from `make sndr` on commit a1fb20e.
 
 | Figure | Source | Limit | tt_1v80_27 | ss_1v62_m40 | ff_1v98_85 | ff_1v62_85 |
 |---|---|---|---|---|---|---|
