@@ -68,10 +68,30 @@ Each figure below names where it comes from: the model (`hibmon/model.py`, fed w
 | integrator 1 pole split (x) | extracted, int1_loop | >= 4 | 5.36 | 6.59 | 4.63 | 4.89 |
 | integrator 2 phase margin (deg) | schematic, int2_loop | >= 60 | 75.3 | 77.0 | 73.6 | 72.9 |
 | bias start-up error (%) | schematic, ibias_startup | <= 5 | 0.0002 | 0.0003 | 0.015 | 0.016 |
+| first OTA offset, sigma of 30 mismatch seeds (mV) | extracted, ota_offset | stretch, no limit | 1.43 | | | |
+| zero code plus 3 sigma of the OTA offset (LSB) | goal zero_code_with_offset | <= 6 | 1.10 | | | |
 
 The noise terms are estimates from one seeded record. The two bins at DC (below 15.6 Hz for 2^17 clocks and 2 Hz for 2^20) take the mean of the bins beside them, so the flicker noise below the record's resolution is not in the figure. The ideal loop alone leaves 1.5 uV (2^17) and 1.8 uV (2^20), and the sidelobes of the Kaiser window (beta 20) leak the shaped noise into the band at least 115 dB below it.
 
 The model's in-band noise is the sum of kT/C of both phases of Cs1 (2kT/Cs1 for each sample), the first OTA's `.noise` density below fs/2, its white noise folded from the p2 closed-loop bandwidth and spread evenly over 0 to fs/2, the kT/C of Cs2, and the loop's own quantization noise. The distortion comes from the OTAs' DC transfer curves, swept in 5 mV steps over the whole output range, and from each integrator's settling residual against the step. The stretch row of 86 dB is missed by 0.3 dB at ff_1v98_85 and ff_1v62_85, where the first OTA's noise is above its 4.5 uV aim (see the OTA noise budget note).
+
+The block checks of the project's own configuration (`signoff/hibmon_cases.toml`, same CI run) add fs_1v98_85 as a fifth corner:
+
+| Row | Bench | Limit | tt_1v80_27 | ss_1v62_m40 | ff_1v98_85 | ff_1v62_85 | fs_1v98_85 |
+|---|---|---|---|---|---|---|---|
+| gap_min (ns) | clock_gap | >= 3 | 5.33 | 7.85 | 4.21 | 6.35 | 4.57 |
+| gap_max (ns) | clock_gap | <= 20 | 5.36 | 7.90 | 4.24 | 6.38 | 4.59 |
+| comparator_wrong (decisions) | comparator_decide | 0 | 0 | 0 | 0 | 0 | 0 |
+| comparator_delay at 1 mV (ns) | comparator_decide | <= 50 | 1.12 | 1.52 | 0.91 | 1.26 | 1.15 |
+| comparator_offset, sigma of 30 seeds (mV) | comparator_offset | <= 15 | 8.84 | | | | |
+| ota_gain_cases (dB) | ota_ac | >= 60 | 65.9 | 65.4 | 64.1 | 63.9 | 61.7 |
+| ota_systematic_offset (mV) | ota_ac | ± 2 | 0.04 | -0.07 | 0.18 | 0.11 | 0.27 |
+| int2_crossover, p2 (MHz) | int2_loop | >= 2 | 4.95 | 4.10 | 5.98 | 5.70 | 5.96 |
+| int2_residual (%) | int2_settle | <= 1 | 0.071 | 0.19 | 0.038 | 0.062 | 0.033 |
+| switch_residual, spread of the p2 residual (ppm) | switch_settle | <= 200 | 11.6 | 139 | 4.1 | 4.7 | 2.7 |
+| track_tau, VIN 0.75 to 1.1 V (ns) | input_track | <= 20 | 3.47 | 12.7 | 1.57 | 3.58 | 2.25 |
+| decode_step (%) | decode_step | <= 1 | 0.48 | 0.45 | 0.54 | 0.51 | 0.52 |
+| reset_release (cases), RSTB 0.3 to 100 ns after the CLK fall | reset_release | 0 | 0 | 0 | 0 | 0 | 0 |
 
 ![model spectrum](spectrum.png)
 
