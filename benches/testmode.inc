@@ -30,7 +30,7 @@ Vsel_src sel 0 {sel * vdd}
 
 * CONTROLLER
 * The d_cosim delay stands for the clock-to-output delay of the synthesised controller, which puts the core lines about 0.7 ns after the CLK fall.
-* RSTB therefore rises while p1d is still high (it falls 2.3 to 4.3 ns after CLK), and the reset hold of decode1 lets the first p2 after release use the comparator's bit.
+* RSTB therefore rises while p1d is still high (it falls 2.3 to 4.3 ns after CLK), which the master latch of decode1's reset hold is there for.
 * The core lines have no reset and are unknown until the first falling CLK edge, so out_undef takes them low until then.
 .model ctrl_sense adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p
 .model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/hibmon_ctrl_cosim.vvp"] delay=0.5n

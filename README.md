@@ -72,11 +72,11 @@ Latency from the pin edge, where d is the time from the pin edge to the next fal
 | test falls | done, word and pol cleared | at once | |
 | test falls | tm_short, tm_cal, tm_pol low, rstb high | d/T | up to 1 clock |
 
-logic_sim measured 260.017 clocks from a pin edge 960 ns after a falling edge and 260.990 clocks from one 10 ns after.
+The log of `make logic` on commit 0ce536b (`build/logic_sim/logic_sim.log`) shows 260.017 clocks from a pin edge 960 ns after a falling edge and 260.990 clocks from one 10 ns after.
 
 ## Results
 
-Every figure below comes from the `signoff run` of each configuration inside `.ci/run` on a clean clone of commit 6fcee33 on 2026-12-25, unless its row names another run. In every bench that holds ota or sc_int1, those two cells were simulated from their Magic extraction (capacitance only) and the other cells from their schematics. signoff labels such a figure "on the schematic", because some cells of the bench are schematic. The model's figures come from block simulations run the same way at each corner.
+Every figure below comes from the `signoff run` of each configuration inside `.ci/run` on a clean clone of commit 6fcee33 on 2026-12-25, unless its row names another run. In every bench that holds ota or sc_int1, those two cells were simulated from their Magic extraction (capacitance only) and the other cells from their schematics. signoff labels such a figure "on the schematic", because some cells of the bench are schematic. The model's figures come from block simulations run the same way at each corner. Only a run whose last line is SIGNOFF PASS is signed off, and every configuration below ended so in that run.
 
 Locked rows of the specification (`signoff/hibmon.toml`):
 
@@ -102,7 +102,7 @@ Locked rows of the specification (`signoff/hibmon.toml`):
 | logic_failures, logic_unknown | logic_sim | 0, 0 | 0, 0 | | | |
 | flow_setup_slack, flow_hold_slack (ns), flow_violations | logic_flow | >= 0, >= 0, 0 | 19.38, 0.111, 0 | | | |
 
-The supply current of 110 uA uses the whole of the 110 uA budget of the plan, and a quarter of the specification's stretch limit. The stretch row of 86 dB is missed by 0.3 dB at both ff corners, where the first OTA's noise is above its aim. The logic and flow rows stand at tt_1v80_27 only, because Icarus has no corner and the flow times its own slow and fast Liberty corners.
+The supply current of 110 uA uses the whole of the 110 uA budget of the plan, and a quarter of the specification's stretch limit. The stretch row of 86 dB is missed by 0.3 dB at both ff corners, where the first OTA's noise is above its aim. The logic and flow rows stand at tt_1v80_27 only, because Icarus has no corner and the flow times its own slow and fast Liberty corners. The setup slack of 19.38 ns is that of the TEST and SEL inputs against the 20 ns bound that `flow/constraint.sdc` puts on them, not a margin of the 976.6 ns clock.
 
 The gain code runs in `make testmode` and not in CI (see below). Its run of `signoff run signoff/gain_code.toml` on the tree of commit 8c43a72 gave SIGNOFF PASS:
 
