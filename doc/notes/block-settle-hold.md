@@ -2,7 +2,7 @@
 
 ## Symptom
 
-The settling tables of the model take each step's ideal value from the same p2 held long past its normal end. With a hold of 0.5 us, the second integrator's residual at ss_1v62_m40 read -1482 ppm for the largest step, against -1869 ppm with a 2 us hold.
+The settling tables of the model take each step's ideal value from the same p2 held long past its normal end. In a trial run of the bench with a hold of 0.5 us (not kept), the second integrator's residual at ss_1v62_m40 read about a fifth lower for the largest step than the -1869 ppm that the 2 us hold gives (block data of model_sndr in the CI run of 6fcee33).
 
 ## Cause
 
