@@ -104,7 +104,7 @@ Locked rows of the specification (`signoff/hibmon.toml`):
 
 The supply current of 110 uA uses the whole of the 110 uA budget of the plan, and a quarter of the specification's stretch limit. The stretch row of 86 dB is missed by 0.3 dB at both ff corners, where the first OTA's noise is above its aim. The logic and flow rows stand at tt_1v80_27 only, because Icarus has no corner and the flow times its own slow and fast Liberty corners. The setup slack of 19.38 ns is that of the TEST and SEL inputs against the 20 ns bound that `flow/constraint.sdc` puts on them, not a margin of the 976.6 ns clock.
 
-The gain code runs in `make testmode` and not in CI (see below). Its run of `signoff run signoff/gain_code.toml` on the tree of commit 8c43a72 gave SIGNOFF PASS:
+The gain code runs in `make testmode` and not in CI (see below). Its run of `signoff run signoff/gain_code.toml` on commit 7ae92f7 gave SIGNOFF PASS, with the same words as an earlier run on commit 8c43a72:
 
 | Row | Bench | Limit | tt_1v80_27 | ss_1v62_m40 |
 |---|---|---|---|---|
@@ -189,7 +189,7 @@ make layout     # draws ota and sc_int1 in Magic, then DRC, LVS, extraction and 
 | `make plots` | the datasheet's plots in `doc/`, from `make sndr` and the ota_ac and int1_loop runs at the worst corner |
 | `make logic-cases` | rewrites `tests/cases/logic/` from the model |
 
-The whole of `.ci/run` on a clean clone of commit 6fcee33, with an empty HOME, took 37 min 40 s of wall time on 8 cores and exited 0, with SIGNOFF PASS for ota, sc_int1, hibmon and hibmon_cases. `signoff/hibmon.toml` took 33 min of it, most of that in the 24 whole-modulator runs of mod_dc, testmode_zero and model_count, whose analysis times were 486 to 724 s. That is past the 30 minutes that CI may take, so the gain-code bench, which would add two runs of 1361 and 1367 s of analysis (tt_1v80_27 and ss_1v62_m40, each two windows long), runs in `make testmode` and not in CI. An earlier run of commit e0d5d0e passed every row of the specification and failed only on the planted sndr fault, which with 4 sink units left one corner without a figure. It was resized to 8 units in commit a1fb20e.
+The whole of `.ci/run` on a clean clone of commit 6fcee33, with an empty HOME, took 37 min 40 s of wall time on 8 cores and exited 0, with SIGNOFF PASS for ota, sc_int1, hibmon and hibmon_cases. `signoff/hibmon.toml` took 33 min of it, most of that in the 24 whole-modulator runs of mod_dc, testmode_zero and model_count, whose analysis times were 486 to 724 s. That is past the 30 minutes that CI may take, so the gain-code bench, which would add two runs of 1361 and 1367 s of analysis (tt_1v80_27 and ss_1v62_m40, each two windows long), runs in `make testmode` and not in CI. An earlier run of commit e0d5d0e passed every row of the specification and failed only on the planted sndr fault, which with 4 sink units left one corner without a figure. It was resized to 8 units in commit a1fb20e. A later run of commit 7ae92f7 in a fresh clone under `/tmp` exited 0 with the same figures in 41 min 51 s, sharing the machine with the gain-code run. There the lock check was not applicable, because the locked limits are compared only where the project's shared folder sits beside the clone.
 
 ## Layout of the repository
 
