@@ -189,7 +189,7 @@ make layout     # draws ota and sc_int1 in Magic, then DRC, LVS, extraction and 
 | `make plots` | the datasheet's plots in `doc/`, from `make sndr` and the ota_ac and int1_loop runs at the worst corner |
 | `make logic-cases` | rewrites `tests/cases/logic/` from the model |
 
-The whole of `.ci/run` on a clean clone of commit 6fcee33, with an empty HOME, took 37 min 40 s of wall time on 8 cores and exited 0, with SIGNOFF PASS for ota, sc_int1, hibmon and hibmon_cases. `signoff/hibmon.toml` took 33 min of it, most of that in the 24 whole-modulator runs of mod_dc, testmode_zero and model_count, whose analysis times were 486 to 724 s. That is past the 30 minutes that CI may take, so the gain-code bench, which would add two runs of 1361 and 1367 s of analysis (tt_1v80_27 and ss_1v62_m40, each two windows long), runs in `make testmode` and not in CI. An earlier run of commit e0d5d0e passed every row of the specification and failed only on the planted sndr fault, which with 4 sink units left one corner without a figure. It was resized to 8 units in commit a1fb20e. A later run of commit 7ae92f7 in a fresh clone under `/tmp` exited 0 with the same figures in 41 min 51 s, sharing the machine with the gain-code run. There the lock check was not applicable, because the locked limits are compared only where the project's shared folder sits beside the clone.
+The whole of `.ci/run` on a clean clone of commit 6fcee33, with an empty HOME, took 37 min 40 s of wall time on 8 cores and exited 0, with SIGNOFF PASS for ota, sc_int1, hibmon and hibmon_cases. `signoff/hibmon.toml` took 33 min of it, most of that in the 24 whole-modulator runs of mod_dc, testmode_zero and model_count, whose analysis times were 486 to 724 s. That is past the 30 minutes that CI may take, so the gain-code bench, which would add two runs of 1361 and 1367 s of analysis (tt_1v80_27 and ss_1v62_m40, each two windows long), runs in `make testmode` and not in CI. An earlier run of commit e0d5d0e passed every row of the specification and failed only on the planted sndr fault, which with 4 sink units left one corner without a figure. It was resized to 8 units in commit a1fb20e. A later run of commit 7ae92f7 in a fresh clone under `/tmp` exited 0 with the same figures in 41 min 51 s, sharing the machine with the gain-code run. There signoff marked its lock check not applicable, because no locked copy of the limits sat beside that clone to compare with.
 
 ## Layout of the repository
 
