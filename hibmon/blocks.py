@@ -14,19 +14,21 @@ DECKS = ROOT / "benches" / "blocks"
 
 PARTS = ("dc", "settle", "noise", "comparator")
 PART_KEYS = {
-    "dc": ("ota1_dc", "ota2_dc", "ota1_offset_v", "ota2_offset_v"),
-    "settle": ("int1_settle", "int2_settle"),
+    "dc": ("int1_dc", "int2_dc", "int1_offset_v", "int2_offset_v", "cvg1_f"),
+    "settle": ("int1_settle", "int2_settle", "int1_clock", "int2_clock"),
     "noise": ("ota1_noise",),
     "comparator": ("comparator_offset_v", "kickback_v"),
 }
 CURVES = {
-    "ota1_dc": ("vout", "vid"),
-    "ota2_dc": ("vout", "vid"),
+    "int1_dc": ("vout", "vid", "leak"),
+    "int2_dc": ("vout", "vid", "leak"),
     "int1_settle": ("step", "residual"),
     "int2_settle": ("step", "residual"),
+    "int1_clock": ("drive", "before", "after", "dac", "previous"),
+    "int2_clock": ("drive", "before", "after", "dac", "previous"),
     "ota1_noise": ("freq", "density"),
 }
-NOISE_FIGURES = ("white_nv", "closed_bw_hz", "folded_uv", "inband_uv")
+NOISE_FIGURES = ("white_nv", "closed_bw_p1_hz", "closed_bw_p2_hz", "inband_uv")
 
 # CLOCK AND LOOP
 PERIOD = 976.6e-9
@@ -35,16 +37,18 @@ OSR = 256
 BAND_HZ = 2e3
 
 # DC CURVES
-DC_STEP = 5e-3
+DC_STEP = 10e-3
+SWING = 0.68  # the first integrator's peak at -6 dBFS
 DC_BEYOND = 0.1  # past each rail, where the output no longer follows
 
 # SETTLING
 HOLD = 2e-6  # a 0.5 us hold left 20 % of the residual of integrator 2 unsettled at ss_1v62_m40
 SETTLE_SIZES = {
-    "int1": (0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.65),
-    "int2": (0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6),
+    "int1": (0.05, 0.15, 0.3, 0.45, 0.65),
+    "int2": (0.05, 0.15, 0.3, 0.45, 0.6),
 }
 STEP_TOLERANCE = 0.03  # settled step against its table value, volts
+DAC_LEVEL = 0.5  # VREFP - VCM
 
 # COMPARATOR
 KICK_SHIFT = 0.05
@@ -242,13 +246,17 @@ def run_all(simulations, workdir, jobs):
 
 # DC CURVES
 
-def dc_simulations(corner, common):
+def dc_simulations(corner, common, integrators):
     span = corner.vdd / 2 + DC_BEYOND
-    return [
-        Simulation(f"{ota}_dc", f"{ota}_dc.sp", dict(common, SPAN=f"{span:.3f}", STEP=DC_STEP),
-                   tables=(f"{ota}_dc_low.txt", f"{ota}_dc_high.txt"))
-        for ota in ("ota1", "ota2")
+    simulations = [
+        Simulation(f"{block}_dc", f"{block}_dc.sp", dict(common, SPAN=f"{span:.3f}", STEP=DC_STEP),
+                   tables=(f"{block}_dc_low.txt", f"{block}_dc_high.txt"))
+        for block in integrators
     ]
+    if "int1" in integrators:
+        simulations.append(Simulation("int1_cvg", "int1_cvg.sp", dict(common),
+                                      figures=("cvg_ff", "cvg_low_ff", "cvg_high_ff")))
+    return simulations
 
 
 def sweep_half(table, path, direction):
@@ -256,13 +264,14 @@ def sweep_half(table, path, direction):
     out = column(table, "v(out)", path)
     inn = column(table, "v(inn)", path)
     vcm = column(table, "v(vcm)", path)
+    leak = column(table, "i(vshift)", path)
     kept, dropped, last = [], 0, None
-    for o, n, c in zip(out, inn, vcm):
+    for o, n, c, i in zip(out, inn, vcm, leak):
         vout, vid = o - c, c - n
         if last is not None and (vout - last) * direction <= 0:
             dropped += 1
             continue
-        kept.append((vout, vid))
+        kept.append((vout, vid, i))
         last = vout
     return kept, dropped
 
@@ -271,19 +280,18 @@ def transfer_curve(low, high, name="curve"):
     """Merge the falling and rising halves into one curve with vout strictly increasing.
 
     Where the output folds back or stands still, the points after the fold are dropped, so
-    the curve is the monotonic envelope in sweep order.
+    the curve is the monotonic envelope in sweep order. leak is the current into vg.
     """
     falling, dropped_low = sweep_half(low, f"{name} low half", -1)
     rising, dropped_high = sweep_half(high, f"{name} high half", +1)
     if not falling or not rising:
         raise SimulationError(f"{name}: empty sweep")
     points = sorted(falling[1:] + rising)
-    for (a, _), (b, _) in zip(points, points[1:]):
+    for (a, _, _), (b, _, _) in zip(points, points[1:]):
         if b <= a:
             raise SimulationError(f"{name}: the halves overlap at vout = {a:.6g} V")
-    vout = [p[0] for p in points]
-    vid = [p[1] for p in points]
-    return {"vout": vout, "vid": vid}, dropped_low + dropped_high
+    return {"vout": [p[0] for p in points], "vid": [p[1] for p in points],
+            "leak": [p[2] for p in points]}, dropped_low + dropped_high
 
 
 def interpolate(xs, ys, x):
@@ -294,23 +302,41 @@ def interpolate(xs, ys, x):
     raise SimulationError(f"{x} lies outside {xs[0]:.6g} to {xs[-1]:.6g}")
 
 
-def dc_result(outcomes):
+def worst_leak(curve, reach):
+    """Largest leakage into vg, in magnitude, with the output within VCM +/- reach."""
+    xs, ys = curve["vout"], curve["leak"]
+    if not (xs[0] <= -reach and reach <= xs[-1]):
+        raise SimulationError(f"the curve does not reach +/- {reach} V")
+    inside = [abs(y) for x, y in zip(xs, ys) if -reach <= x <= reach]
+    inside += [abs(interpolate(xs, ys, x)) for x in (-reach, reach)]
+    return max(inside)
+
+
+def dc_result(outcomes, integrators):
     result, figures = {}, {}
-    for ota in ("ota1", "ota2"):
-        tables = outcomes[f"{ota}_dc"].tables
-        curve, dropped = transfer_curve(tables[f"{ota}_dc_low.txt"], tables[f"{ota}_dc_high.txt"], f"{ota}_dc")
+    for block in integrators:
+        tables = outcomes[f"{block}_dc"].tables
+        curve, dropped = transfer_curve(tables[f"{block}_dc_low.txt"], tables[f"{block}_dc_high.txt"], f"{block}_dc")
         offset = interpolate(curve["vout"], curve["vid"], 0.0)
-        result[f"{ota}_dc"] = curve
-        result[f"{ota}_offset_v"] = offset
-        figures[f"{ota}_offset_mv"] = 1e3 * offset
-        figures[f"{ota}_vout_min_v"] = curve["vout"][0]
-        figures[f"{ota}_vout_max_v"] = curve["vout"][-1]
-        figures[f"{ota}_points"] = len(curve["vout"])
-        figures[f"{ota}_dropped"] = dropped
-        for level in (-0.68, 0.68):
+        result[f"{block}_dc"] = curve
+        result[f"{block}_offset_v"] = offset
+        figures[f"{block}_offset_mv"] = 1e3 * offset
+        figures[f"{block}_vout_min_v"] = curve["vout"][0]
+        figures[f"{block}_vout_max_v"] = curve["vout"][-1]
+        figures[f"{block}_points"] = len(curve["vout"])
+        figures[f"{block}_dropped"] = dropped
+        figures[f"{block}_leak_pa"] = 1e12 * worst_leak(curve, SWING)
+        for level in (-SWING, SWING):
             tag = "high" if level > 0 else "low"
             if curve["vout"][0] <= level <= curve["vout"][-1]:
-                figures[f"{ota}_vid_{tag}_mv"] = 1e3 * interpolate(curve["vout"], curve["vid"], level)
+                figures[f"{block}_vid_{tag}_mv"] = 1e3 * interpolate(curve["vout"], curve["vid"], level)
+    if "int1" not in integrators:
+        return result, figures
+    cvg = outcomes["int1_cvg"].figures
+    if not 0 < cvg["cvg_ff"] < 1e4:
+        raise SimulationError(f"int1_cvg: {cvg['cvg_ff']} fF is no capacitance")
+    result["cvg1_f"] = 1e-15 * cvg["cvg_ff"]
+    figures["cvg1_ff"] = cvg["cvg_ff"]
     return result, figures
 
 
@@ -351,7 +377,7 @@ def settle_values(steps, common, with_bitb):
             bitb.append(f"{start + 200e-9:.7e} {new} {start + 201e-9:.7e} {old}")
             level_bit = high
 
-    marks, level = [], 0
+    marks, level = [f"{settle_times(1)['settled']:.7e} 0"], 1e-3
     for k in range(2, clocks):
         for when in settle_times(k).values():
             marks.append(f"{when:.7e} {level:g}")
@@ -379,9 +405,9 @@ def settle_times(k):
     }
 
 
-def settle_simulations(corner, common):
+def settle_simulations(corner, common, integrators):
     simulations = []
-    for block in ("int1", "int2"):
+    for block in integrators:
         steps = step_table(SETTLE_SIZES[block])
         values = settle_values(steps, dict(common, TABLE=f"{block}_settle.txt"), with_bitb=(block == "int2"))
         simulations.append(Simulation(f"{block}_settle", f"{block}_settle.sp", values,
@@ -407,18 +433,27 @@ def sample(time, values, when):
 
 
 def settle_curve(table, steps, name):
-    """(ideal step, residual) for every measured clock, sorted by step.
+    """(ideal step, residual) for every measured clock, sorted by step, and each whole clock's transfer.
 
     The ideal step is the settled output of the held p2, taken back to the normal end of p2 along
     the drift of the hold's second half (junction leakage at 85 C), less the output before p2, so
     the capacitor ratio and the OTA's finite gain stay out of the residual. The residual is
     (ideal - actual) / ideal at the normal end, positive for a transfer that falls short.
+
+    The whole clock runs from the settled output of the clock before (before) to the settled output
+    of this one at the normal end of its p2 (after), one period later, with drive = vin - vdac, the
+    clock's DAC level (dac) and the one before it (previous). It holds what the residual leaves out:
+    the capacitor ratio as drawn and the charge injected in p1, which follows the DAC level that the
+    bottom plates held as the p2 before it ended.
     """
     time = column(table, "time", name)
     out = column(table, "v(out)", name)
+    vcm = column(table, "v(vcm)", name)
     if any(b <= a for a, b in zip(time, time[1:])):
         raise SimulationError(f"{name}: time does not increase")
     points = []
+    clock = {"drive": [], "before": [], "after": [], "dac": [], "previous": []}
+    previous = -DAC_LEVEL  # clock 1 has the forced bit
     for k, expected in enumerate(steps, start=2):
         times = settle_times(k)
         value = {label: sample(time, out, when) for label, when in times.items()}
@@ -428,16 +463,26 @@ def settle_curve(table, steps, name):
         if abs(ideal - expected) > STEP_TOLERANCE:
             raise SimulationError(f"{name}: clock {k} stepped {ideal:+.4f} V against {expected:+.4f} V")
         points.append((ideal, (settled - value["normal"]) / ideal))
+        dac = DAC_LEVEL if expected < 0 else -DAC_LEVEL
+        clock["drive"].append(2 * expected)
+        clock["dac"].append(dac)
+        clock["previous"].append(previous)
+        previous = dac
+        before = settle_times(k - 1)["settled"]
+        clock["before"].append(sample(time, out, before) - sample(time, vcm, before))
+        clock["after"].append(settled - sample(time, vcm, times["normal"]))
     points.sort()
-    return {"step": [p[0] for p in points], "residual": [p[1] for p in points]}
+    return {"step": [p[0] for p in points], "residual": [p[1] for p in points]}, clock
 
 
-def settle_result(outcomes):
+def settle_result(outcomes, integrators):
     result, figures = {}, {}
-    for block in ("int1", "int2"):
+    for block in integrators:
         steps = step_table(SETTLE_SIZES[block])
-        curve = settle_curve(outcomes[f"{block}_settle"].tables[f"{block}_settle.txt"], steps, f"{block}_settle")
+        curve, clock = settle_curve(outcomes[f"{block}_settle"].tables[f"{block}_settle.txt"], steps,
+                                    f"{block}_settle")
         result[f"{block}_settle"] = curve
+        result[f"{block}_clock"] = clock
         residual = curve["residual"]
         figures[f"{block}_residual_max_ppm"] = 1e6 * max(abs(r) for r in residual)
         figures[f"{block}_residual_spread_ppm"] = 1e6 * (max(residual) - min(residual))
@@ -447,7 +492,7 @@ def settle_result(outcomes):
 # NOISE
 
 def folded_noise_uv(white_nv, closed_bw_hz):
-    """White density folded into the band by sampling at the end of p2, in uV rms."""
+    """White density folded into the band by one sample a clock, in uV rms."""
     return 1e6 * math.sqrt(math.pi / 2 * closed_bw_hz * (white_nv * 1e-9) ** 2 / OSR)
 
 
@@ -475,12 +520,13 @@ def inband_noise_uv(freq, density, top=BAND_HZ, bottom=None):
     return 1e6 * math.sqrt(power)
 
 
-def noise_simulations(corner, common):
+def noise_simulations(corner, common, integrators):
     return [Simulation("ota1_noise", "ota1_noise.sp", dict(common), tables=("ota1_noise.txt",),
-                       figures=("closed_mid_db", "closed_bw_hz", "white_nv"))]
+                       figures=("closed_p1_mid_db", "closed_p2_mid_db", "closed_bw_p1_hz", "closed_bw_p2_hz",
+                                "white_nv"))]
 
 
-def noise_result(outcomes):
+def noise_result(outcomes, integrators):
     outcome = outcomes["ota1_noise"]
     table = outcome.tables["ota1_noise.txt"]
     freq = column(table, "frequency", "ota1_noise.txt")
@@ -489,28 +535,28 @@ def noise_result(outcomes):
         raise SimulationError("ota1_noise: fewer than 10 points a decade")
     if any(d <= 0 for d in density) or any(b <= a for a, b in zip(freq, freq[1:])):
         raise SimulationError("ota1_noise: density not positive or frequency not increasing")
-    bandwidth = outcome.figures["closed_bw_hz"]
+    if freq[0] > 1.0 or freq[-1] < BAND_HZ:
+        raise SimulationError(f"ota1_noise: the sweep {freq[0]} to {freq[-1]} Hz does not cover 1 Hz to the band edge")
     white = outcome.figures["white_nv"]
-    if outcome.figures["closed_mid_db"] < -100 or bandwidth <= 0:
-        raise SimulationError("ota1_noise: the closed-loop bandwidth was not measured")
     if not 0 < white < 1e4:
         raise SimulationError(f"ota1_noise: white density {white} nV/rtHz")
-    noise = {
-        "freq": freq,
-        "density": density,
-        "white_nv": white,
-        "closed_bw_hz": bandwidth,
-        "folded_uv": folded_noise_uv(white, bandwidth),
-        "inband_uv": inband_noise_uv(freq, density),
-    }
-    figures = {name: noise[name] for name in NOISE_FIGURES}
+    noise = {"freq": freq, "density": density, "white_nv": white}
+    figures = {}
+    for phase in ("p1", "p2"):
+        bandwidth = outcome.figures[f"closed_bw_{phase}_hz"]
+        if outcome.figures[f"closed_{phase}_mid_db"] < -100 or bandwidth <= 0:
+            raise SimulationError(f"ota1_noise: the {phase} closed-loop bandwidth was not measured")
+        noise[f"closed_bw_{phase}_hz"] = bandwidth
+        figures[f"folded_{phase}_uv"] = folded_noise_uv(white, bandwidth)
+    noise["inband_uv"] = inband_noise_uv(freq, density, bottom=1.0)
+    figures.update({name: noise[name] for name in NOISE_FIGURES})
     figures["inband_from_15hz_uv"] = inband_noise_uv(freq, density, bottom=15.6)
     return {"ota1_noise": noise}, figures
 
 
 # COMPARATOR
 
-def comparator_simulations(corner, common):
+def comparator_simulations(corner, common, integrators):
     vdd = f"{corner.vdd:.4f}"
     return [
         Simulation("comparator_offset", "comparator_offset.sp", dict(common),
@@ -522,7 +568,7 @@ def comparator_simulations(corner, common):
     ]
 
 
-def comparator_result(outcomes):
+def comparator_result(outcomes, integrators):
     search = outcomes["comparator_offset"].figures
     if search["bracketed"] != 1:
         raise SimulationError("comparator_offset: the threshold is not inside +/- 50 mV")
@@ -570,22 +616,25 @@ def parse_parts(parts):
     return [part for part in PARTS if part in parts]
 
 
-def run(parts, workdir, jobs=2, figures=None):
-    """Simulate the parts at the corner that the environment names and return the JSON's dict."""
+def run(parts, workdir, jobs=2, figures=None, integrators=("int1", "int2")):
+    """Simulate the parts at the corner that the environment names and return the JSON's dict.
+
+    integrators narrows the dc and settle parts to some of the two, for benches of one integrator.
+    """
     parts = parse_parts(parts)
     corner = Corner.from_env()
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     common = {"HEADER": corner.header.resolve(), "NETLIST": corner.netlist.resolve(), "ROOT": ROOT}
 
-    planned = {part: BUILDERS[part][0](corner, common) for part in parts}
+    planned = {part: BUILDERS[part][0](corner, common, integrators) for part in parts}
     # The longest runs go first, so that the pool ends at about the same time on every worker.
     order = [part for part in ("settle", "dc", "comparator", "noise") if part in parts]
     outcomes = run_all([sim for part in order for sim in planned[part]], workdir, max(1, jobs))
 
     data = {"corner": corner.name, "vdd": corner.vdd, "temp": corner.temp, "vcm": corner.vdd / 2}
     for part in parts:
-        result, part_figures = BUILDERS[part][1](outcomes)
+        result, part_figures = BUILDERS[part][1](outcomes, integrators)
         data.update(result)
         if figures is not None:
             figures.update(part_figures)
@@ -605,27 +654,29 @@ def is_number(value):
 
 
 def check_curve(path, key, curve):
-    x_name, y_name = CURVES[key]
+    names = CURVES[key]
     if not isinstance(curve, dict):
         raise BlockDataError(f"{path}: {key} is not an object")
-    for name in (x_name, y_name):
+    for name in names:
         values = curve.get(name)
         if not isinstance(values, list):
             raise BlockDataError(f"{path}: {key}.{name} is missing or not an array")
         bad = [index for index, value in enumerate(values) if not is_number(value)]
         if bad:
             raise BlockDataError(f"{path}: {key}.{name}[{bad[0]}] is not a finite number: {values[bad[0]]!r}")
-    xs, ys = curve[x_name], curve[y_name]
-    if len(xs) != len(ys):
-        raise BlockDataError(f"{path}: {key}.{x_name} has {len(xs)} values and {key}.{y_name} {len(ys)}")
+    x_name = names[0]
+    xs = curve[x_name]
+    for name in names[1:]:
+        if len(curve[name]) != len(xs):
+            raise BlockDataError(f"{path}: {key}.{x_name} has {len(xs)} values and {key}.{name} {len(curve[name])}")
     if len(xs) < 2:
         raise BlockDataError(f"{path}: {key} has fewer than two points")
-    points = sorted(zip(xs, ys))
-    for (a, _), (b, _) in zip(points, points[1:]):
-        if b <= a:
-            raise BlockDataError(f"{path}: {key}.{x_name} repeats {a!r}")
-    curve[x_name] = [p[0] for p in points]
-    curve[y_name] = [p[1] for p in points]
+    points = sorted(zip(*(curve[name] for name in names)))
+    for a, b in zip(points, points[1:]):
+        if b[0] <= a[0]:
+            raise BlockDataError(f"{path}: {key}.{x_name} repeats {a[0]!r}")
+    for index, name in enumerate(names):
+        curve[name] = [point[index] for point in points]
 
 
 def load(path, parts=None):
@@ -669,6 +720,8 @@ def load(path, parts=None):
                 check_curve(path, key, data[key])
             elif not is_number(data[key]):
                 raise BlockDataError(f"{path}: {key} is not a finite number: {data[key]!r}")
+    if "dc" in parts and not 0 < data["cvg1_f"] < 1e-11:
+        raise BlockDataError(f"{path}: cvg1_f is no capacitance of the virtual ground: {data['cvg1_f']!r}")
     if "noise" in parts:
         noise = data["ota1_noise"]
         for name in NOISE_FIGURES:

@@ -10,6 +10,7 @@ import numpy as np
 from hibmon import blocks, model
 
 LEVELS_DBFS = np.concatenate([np.arange(-90, -9, 5), [-8, -6, -4, -3, -2, -1, 0]])
+SEEDS = tuple(range(1, 17))
 SIZE = (6.0, 3.6)
 
 
@@ -30,7 +31,7 @@ def save(figure, path):
 def spectrum_plot(corner, clocks, path):
     bits, bin_index = model.modulate(corner, clocks)
     record = model.bipolar(bits)
-    figures = model.analyse(record, bin_index)
+    figures = model.analyse(record, bin_index, model.flicker_psd(corner.noise))
     power = model.spectrum(record)
     freq = np.arange(len(power)) * model.FS / clocks
     full_scale = model.VREF ** 2 / 2
@@ -40,7 +41,7 @@ def spectrum_plot(corner, clocks, path):
     axes.axvline(model.BAND, color="grey", linestyle="--", linewidth=0.8)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("power per bin (dBFS)")
-    axes.set_title(f"model output, {corner.name}, {clocks} clocks, SNDR {figures['sndr_db']:.1f} dB")
+    axes.set_title(f"model output, {corner.name}, {clocks} clocks, seed 1, SNDR {figures['sndr_db']:.1f} dB")
     axes.set_ylim(-190, 0)
     axes.grid(True, which="both", linewidth=0.3)
     save(figure, path)
@@ -49,15 +50,14 @@ def spectrum_plot(corner, clocks, path):
 def level_plot(corner, clocks, path):
     sndr = []
     for level in LEVELS_DBFS:
-        bits, bin_index = model.modulate(corner, clocks, level_dbfs=level)
-        sndr.append(model.analyse(model.bipolar(bits), bin_index)["sndr_db"])
+        sndr.append(model.seeded_sndr(corner, clocks, SEEDS, level_dbfs=level)["sndr_db"])
 
     figure, axes = plt.subplots(figsize=SIZE)
     axes.plot(LEVELS_DBFS, sndr, marker="o", markersize=3)
     axes.axhline(80, color="grey", linestyle="--", linewidth=0.8)
     axes.set_xlabel("input level (dBFS)")
     axes.set_ylabel("SNDR in 2 kHz (dB)")
-    axes.set_title(f"model, {corner.name}, {clocks} clocks")
+    axes.set_title(f"model, {corner.name}, {clocks} clocks, mean of {len(SEEDS)} seeds")
     axes.grid(True, linewidth=0.3)
     save(figure, path)
     return dict(zip(LEVELS_DBFS.tolist(), sndr))
@@ -86,7 +86,7 @@ def bode_plot(open_loop, loop_gain, corner_name, path):
 def dc_plot(corners, path):
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.0, 5.0), sharex=True)
     for corner in corners:
-        vout, vid = corner.ota1_dc
+        vout, vid, _ = corner.int1_dc
         top.plot(vout, 1e3 * vid, label=corner.name)
         gain = np.gradient(vout, vid)
         bottom.plot(vout, 20 * np.log10(np.abs(gain)), label=corner.name)
@@ -100,7 +100,7 @@ def dc_plot(corners, path):
         axes.axvline(0.68, color="grey", linestyle="--", linewidth=0.8)
         axes.grid(True, linewidth=0.3)
     top.legend(fontsize=8)
-    top.set_title("first OTA DC transfer with its integrator load")
+    top.set_title("first integrator's DC transfer, with its own switches")
     save(figure, path)
 
 

@@ -33,8 +33,8 @@ def test_good_file_loads_each_part():
 
 
 def test_missing_key(tmp_path):
-    path = garble(tmp_path, lambda data: data.pop("ota2_offset_v"))
-    with pytest.raises(blocks.BlockDataError, match="ota2_offset_v"):
+    path = garble(tmp_path, lambda data: data.pop("int2_offset_v"))
+    with pytest.raises(blocks.BlockDataError, match="int2_offset_v"):
         blocks.load(path)
 
 
@@ -46,8 +46,8 @@ def test_missing_key_of_named_part(tmp_path):
 
 
 def test_unequal_arrays(tmp_path):
-    path = garble(tmp_path, lambda data: data["ota1_dc"]["vid"].pop())
-    with pytest.raises(blocks.BlockDataError, match="ota1_dc"):
+    path = garble(tmp_path, lambda data: data["int1_dc"]["vid"].pop())
+    with pytest.raises(blocks.BlockDataError, match="int1_dc"):
         blocks.load(path)
 
 
@@ -64,13 +64,13 @@ def test_nan_token():
 
 
 def test_text_in_a_number():
-    with pytest.raises(blocks.BlockDataError, match="ota1_dc.vid"):
+    with pytest.raises(blocks.BlockDataError, match="int1_dc.vid"):
         blocks.load(CASES / "text_number.json")
 
 
 def test_noise_figure_missing(tmp_path):
-    path = garble(tmp_path, lambda data: data["ota1_noise"].pop("folded_uv"))
-    with pytest.raises(blocks.BlockDataError, match="folded_uv"):
+    path = garble(tmp_path, lambda data: data["ota1_noise"].pop("closed_bw_p1_hz"))
+    with pytest.raises(blocks.BlockDataError, match="closed_bw_p1_hz"):
         blocks.load(path)
 
 
@@ -139,8 +139,9 @@ def test_table_short_row(tmp_path):
 
 # DC CURVE
 
-def sweep(outs, vcm=0.9, gain=1000.0):
-    return {"v(out)": outs, "v(inn)": [vcm - (o - vcm) / gain for o in outs], "v(vcm)": [vcm] * len(outs)}
+def sweep(outs, vcm=0.9, gain=1000.0, leak=1e-12):
+    return {"v(out)": outs, "v(inn)": [vcm - (o - vcm) / gain for o in outs], "v(vcm)": [vcm] * len(outs),
+            "i(vshift)": [leak * (1 + o - vcm) for o in outs]}
 
 
 def test_curve_merges_halves_and_drops_folds():
@@ -151,6 +152,22 @@ def test_curve_merges_halves_and_drops_folds():
     assert all(b > a for a, b in zip(curve["vout"], curve["vout"][1:]))
     assert len(curve["vout"]) == 8
     assert blocks.interpolate(curve["vout"], curve["vid"], 0.0) == pytest.approx(0.0, abs=1e-12)
+    assert curve["leak"] == pytest.approx([1e-12 * (1 + v) for v in curve["vout"]])
+
+
+def test_worst_leak_within_the_swing():
+    curve = {"vout": [-0.9, -0.7, -0.6, 0.0, 0.6, 0.7, 0.9], "leak": [-9e-9, -2e-12, -1e-12, 0.0, 3e-12, 5e-11, 9e-9]}
+    # +0.68 V lies 80 % of the way from 0.6 to 0.7, the rails lie outside
+    assert blocks.worst_leak(curve, 0.68) == pytest.approx(0.2 * 3e-12 + 0.8 * 5e-11)
+    flipped = {"vout": curve["vout"], "leak": [-value for value in reversed(curve["leak"])]}
+    assert blocks.worst_leak(flipped, 0.68) == pytest.approx(0.2 * 3e-12 + 0.8 * 5e-11)
+
+
+def test_worst_leak_needs_the_swing():
+    with pytest.raises(blocks.SimulationError, match="reach"):
+        blocks.worst_leak({"vout": [-0.5, 0.9], "leak": [0.0, 0.0]}, 0.68)
+    with pytest.raises(blocks.SimulationError, match="reach"):
+        blocks.worst_leak({"vout": [-0.9, 0.5], "leak": [0.0, 0.0]}, 0.68)
 
 
 # SETTLING
@@ -158,14 +175,14 @@ def test_curve_merges_halves_and_drops_folds():
 def test_step_table():
     steps = blocks.step_table(blocks.SETTLE_SIZES["int1"])
     assert max(steps) == pytest.approx(0.65) and min(steps) == pytest.approx(-0.65)
-    assert sum(1 for s in steps if s > 0) >= 6 and sum(1 for s in steps if s < 0) >= 6
+    assert sum(1 for s in steps if s > 0) >= 5 and sum(1 for s in steps if s < 0) >= 5
     assert sum(steps) == pytest.approx(0.0, abs=1e-12)
 
 
 def test_settle_curve_reads_residual():
     steps = [0.2, -0.2]
     residual = 1e-4
-    time, out = [], []
+    time, out = [blocks.settle_times(1)["settled"]], [0.9]
     level = 0.9
     for k, step in enumerate(steps, start=2):
         times = blocks.settle_times(k)
@@ -176,9 +193,21 @@ def test_settle_curve_reads_residual():
             time.append(times[name])
             out.append(value)
         level += step
-    curve = blocks.settle_curve({"time": time, "v(out)": out}, steps, "synthetic")
+    table = {"time": time, "v(out)": out, "v(vcm)": [0.9] * len(time)}
+    curve, clock = blocks.settle_curve(table, steps, "synthetic")
     assert curve["step"] == pytest.approx([-0.2, 0.2])
     assert curve["residual"] == pytest.approx([residual, residual])
+    # a rising step takes VREFN, a falling one VREFP, and clock 1 before them has the forced VREFN
+    assert clock["drive"] == pytest.approx([0.4, -0.4])
+    assert clock["before"] == pytest.approx([0.0, 0.2])
+    assert clock["after"] == pytest.approx([0.2, 0.0])
+    assert clock["dac"] == [-0.5, 0.5]
+    assert clock["previous"] == [-0.5, -0.5]
+
+
+def test_settle_curve_needs_vcm():
+    with pytest.raises(blocks.SimulationError, match="v\\(vcm\\)"):
+        blocks.settle_curve({"time": [0.0, 1.0], "v(out)": [0.9, 0.9]}, [0.2], "synthetic")
 
 
 # DECKS
@@ -187,7 +216,7 @@ def test_decks_fill_and_run_one_thread():
     common = {"HEADER": "header.spice", "NETLIST": "cells.spice", "ROOT": blocks.ROOT}
     corner = blocks.Corner("header.spice", "cells.spice", "tt_1v80_27", 1.8, 27)
     for part in blocks.PARTS:
-        for simulation in blocks.BUILDERS[part][0](corner, common):
+        for simulation in blocks.BUILDERS[part][0](corner, common, ("int1", "int2")):
             deck = blocks.fill(simulation.template, simulation.values)
             assert "@" not in deck.replace("@vinj", "")
             control = deck[deck.index(".control"):]

@@ -52,9 +52,9 @@ Xint2 out vcm vrefp vrefn v2 p1 p1d p2 p2d dbit dbitb rstb ib2 vdd 0 integrator2
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save v(out)
+save v(out) v(vcm)
 * A 10 ns cap on the step moved no residual by more than 2 ppm against a 2 ns cap at tt_1v80_27, in 25 % less time.
 tran 1n @TSTOP@ 0 10n
-wrdata @TABLE@ v(out)
+wrdata @TABLE@ v(out) v(vcm)
 .endc
 .end

@@ -51,9 +51,9 @@ Xcomp out vcm compclk q qb vdd 0 comparator
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save v(out)
+save v(out) v(vcm)
 * A 10 ns cap on the step moved no residual by more than 12 ppm against a 1 ns cap at tt_1v80_27, in 40 % less time.
 tran 0.5n @TSTOP@ 0 10n
-wrdata @TABLE@ v(out)
+wrdata @TABLE@ v(out) v(vcm)
 .endc
 .end
