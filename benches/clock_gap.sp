@@ -24,7 +24,7 @@ Xdut clk p1 p1d p2 p2d vdd 0 clockgen
 * GATE LOADS
 * The phases drive the blocks of the modulator, with the integrator nodes held at vcm.
 Xdec p1d p2d bit rstb low low low en_in enb_in en_cm123 enb_cm123 en_cm4 enb_cm4 en_rp123 enb_rp123 en_rn123 enb_rn123 en_rp4 enb_rp4 en_rn4 enb_rn4 rst dbit dbitb vdd 0 decode1
-Xsc1 vcm vcm vrefp vrefn vcm vcm p1 p2 en_in enb_in en_cm123 enb_cm123 en_cm4 enb_cm4 en_rp123 enb_rp123 en_rn123 enb_rn123 en_rp4 enb_rp4 en_rn4 enb_rn4 rst rstb vdd 0 sc_int1
+Xsc1 vcm vcm vrefp vrefn vcm vcm p1 p2 en_in enb_in en_cm123 enb_cm123 en_cm4 enb_cm4 en_rp123 enb_rp123 en_rn123 enb_rn123 en_rp4 enb_rp4 en_rn4 enb_rn4 rst vdd 0 sc_int1
 Xsc2 vcm vcm vrefp vrefn vcm vcm p1 p1d p2 p2d dbit dbitb rstb vdd 0 sc_int2
 Xcomp vcm vcm p1 q qb vdd 0 comparator
 Cq q 0 100f

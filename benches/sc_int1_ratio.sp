@@ -39,11 +39,10 @@ Renb_rp4 hi_src enb_rp4 50
 Ren_rn4 lo_src en_rn4 50
 Renb_rn4 hi_src enb_rn4 50
 Rrst lo_src rst 50
-Rrstb hi_src rstb 50
 
 * DUT
 Xdut vin vcm vrefp vrefn vg out p1 p2 en_in enb_in en_cm123 enb_cm123 en_cm4 enb_cm4
-+ en_rp123 enb_rp123 en_rn123 enb_rn123 en_rp4 enb_rp4 en_rn4 enb_rn4 rst rstb vdd 0 sc_int1
++ en_rp123 enb_rp123 en_rn123 enb_rn123 en_rp4 enb_rp4 en_rn4 enb_rn4 rst vdd 0 sc_int1
 
 .control
 save v(vin) v(out) v(vg)

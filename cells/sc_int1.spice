@@ -1,6 +1,6 @@
 * First integrator sampling network
 
-.subckt sc_int1 vin vcm vrefp vrefn vg out p1 p2 en_in enb_in en_cm123 enb_cm123 en_cm4 enb_cm4 en_rp123 enb_rp123 en_rn123 enb_rn123 en_rp4 enb_rp4 en_rn4 enb_rn4 rst rstb vdd vss
+.subckt sc_int1 vin vcm vrefp vrefn vg out p1 p2 en_in enb_in en_cm123 enb_cm123 en_cm4 enb_cm4 en_rp123 enb_rp123 en_rn123 enb_rn123 en_rp4 enb_rp4 en_rn4 enb_rn4 rst vdd vss
 
 * SAMPLING CAPACITOR, 4 QUARTERS
 * MIM bottom plates (c1) sit on the switched nodes to keep their parasitic off the virtual ground.
@@ -45,6 +45,6 @@ XMB8n b4 en_rn4 vrefn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.12
 XMB8p b4 enb_rn4 vrefn vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ twice n, high end of swing
 
 * RESET ACROSS CI
-XMRn vg rst out vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum, least leakage into vg
-XMRp vg rstb out vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ minimum for pfet
+* NMOS alone, because an LVT PMOS with its gate at VDD conducts once out nears VDD and leaks into vg.
+XMRn vg rst out vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ empties Ci1 within two reset clocks at ss
 .ends sc_int1

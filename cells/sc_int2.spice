@@ -21,8 +21,8 @@ XMB3n bot en_rn vrefn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.12
 XMB3p bot enb_rn vrefn vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ twice n, high end of swing
 
 * RESET ACROSS CI
-XMRn vg rst out vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum, least leakage into vg
-XMRp vg rstb out vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ minimum for pfet
+* NMOS alone, as in sc_int1.
+XMRn vg rst out vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ empties Ci2 within two reset clocks at ss, where 0.42 left 68 mV
 XMI1n rst rstb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ logic, long for leakage
 XMI1p rst rstb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ twice n
 

@@ -7,8 +7,7 @@ set w_n123 1
 set w_p123 2
 set w_n4 0.42
 set w_p4 0.84
-set w_nrst 0.42
-set w_prst 0.84
+set w_nrst 2
 set l_n 0.15
 set l_p 0.35
 
@@ -181,7 +180,7 @@ square via1 $x_vss $y_nring 0.26
 # Columns from the left: reset, XMT2, XMT1, then the input, vcm, vrefp and vrefn pairs with the b4 half beside the b123 half.
 set x_first [expr {[col_x 2] + 1.6}]
 set columns {
-    rst   {wn $w_nrst  wp $w_prst  left out  right vg    gn rst       gp rstb}
+    rst   {wn $w_nrst  wp 0        left out  right vg    gn rst       gp {}}
     mt2   {wn $w_mt2   wp 0        left vg   right top   gn p2        gp {}}
     mt1   {wn $w_mt1   wp 0        left top  right vcm   gn p1        gp {}}
     in123 {wn $w_n123  wp $w_p123  left b123 right vin   gn en_in     gp enb_in}

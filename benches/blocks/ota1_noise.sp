@@ -41,7 +41,7 @@ Rinp np inp 50
 
 * p1: Cs1 away from vg, Cs2 of integrator 2 sampling out
 Xdec1 p1 low low high low low low en_in1 enb_in1 en_cm123_1 enb_cm123_1 en_cm4_1 enb_cm4_1 en_rp123_1 enb_rp123_1 en_rn123_1 enb_rn123_1 en_rp4_1 enb_rp4_1 en_rn4_1 enb_rn4_1 rst1 dbit1 dbitb1 vdd 0 decode1
-Xsc1 vin vcm vrefp vrefn vg1 out1 p1 low en_in1 enb_in1 en_cm123_1 enb_cm123_1 en_cm4_1 enb_cm4_1 en_rp123_1 enb_rp123_1 en_rn123_1 enb_rn123_1 en_rp4_1 enb_rp4_1 en_rn4_1 enb_rn4_1 rst1 high vdd 0 sc_int1
+Xsc1 vin vcm vrefp vrefn vg1 out1 p1 low en_in1 enb_in1 en_cm123_1 enb_cm123_1 en_cm4_1 enb_cm4_1 en_rp123_1 enb_rp123_1 en_rn123_1 enb_rn123_1 en_rp4_1 enb_rp4_1 en_rn4_1 enb_rn4_1 rst1 vdd 0 sc_int1
 Xbias1 ibp1 ib2p1 vdd 0 ibias
 XMload1 ib2p1 ib2p1 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 Xota1 inp vg1 out1 ibp1 vdd 0 ota
@@ -50,7 +50,7 @@ XCs2p1 out1 vcm sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 
 * p2: Cs1 on vg with its bottom plates at VREFN
 Xdec2 low high low high low low low en_in2 enb_in2 en_cm123_2 enb_cm123_2 en_cm4_2 enb_cm4_2 en_rp123_2 enb_rp123_2 en_rn123_2 enb_rn123_2 en_rp4_2 enb_rp4_2 en_rn4_2 enb_rn4_2 rst2 dbit2 dbitb2 vdd 0 decode1
-Xsc2 vin vcm vrefp vrefn vg2 out2 low high en_in2 enb_in2 en_cm123_2 enb_cm123_2 en_cm4_2 enb_cm4_2 en_rp123_2 enb_rp123_2 en_rn123_2 enb_rn123_2 en_rp4_2 enb_rp4_2 en_rn4_2 enb_rn4_2 rst2 high vdd 0 sc_int1
+Xsc2 vin vcm vrefp vrefn vg2 out2 low high en_in2 enb_in2 en_cm123_2 enb_cm123_2 en_cm4_2 enb_cm4_2 en_rp123_2 enb_rp123_2 en_rn123_2 enb_rn123_2 en_rp4_2 enb_rp4_2 en_rn4_2 enb_rn4_2 rst2 vdd 0 sc_int1
 Xbias2 ibp2 ib2p2 vdd 0 ibias
 XMload2p2 ib2p2 ib2p2 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 Xota2 inp vg2 out2 ibp2 vdd 0 ota
