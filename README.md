@@ -21,7 +21,7 @@ The loop has the Boser-Wooley form with two delaying integrators of coefficient 
 | Cell | File | Content | View |
 |---|---|---|---|
 | ota | `cells/ota.spice`, `layout/ota.tcl` | nfet_01v8_lvt pair (240 um2 each), pfet_01v8_lvt mirror and second stage, 12 tail and 24 sink units, 3 pF Miller capacitor with a res_high_po_0p35 nulling resistor (l = 2.5 um) | drawn |
-| sc_int1 | `cells/sc_int1.spice`, `layout/sc_int1.tcl` | Cs1 = 4 x 250 fF, Ci1 = 8 x 250 fF in a common-centroid array with a dummy ring, lvt transmission gates, 6 um lvt virtual-ground switches, reset across Ci1 | drawn |
+| sc_int1 | `cells/sc_int1.spice`, `layout/sc_int1.tcl` | Cs1 = 4 x 250 fF, Ci1 = 8 x 250 fF in a common-centroid array with a dummy ring, lvt transmission gates, 6 um lvt virtual-ground switches, a 2 um lvt NMOS reset across Ci1 | drawn |
 | decode1 | `cells/decode1.spice` | gate decode of sc_int1 for the phases, the bit and the test mode, and the reset hold that forces the DAC bit | schematic |
 | ota2 | `cells/ota2.spice` | second-integrator OTA, 1 pF Miller capacitor, 8 tail and 16 sink units | schematic |
 | sc_int2 | `cells/sc_int2.spice` | Cs2 = 250 fF, Ci2 = 2 x 250 fF and its own few decode gates | schematic |
@@ -130,6 +130,8 @@ The project's own rows (`signoff/hibmon_cases.toml`, which adds fs_1v98_85 as a 
 | track_tau, VIN 0.75 to 1.1 V (ns) | input_track | <= 20 | 3.47 | 12.7 | 1.57 | 3.58 | 2.25 |
 | decode_step (%) | decode_step | <= 1 | 0.48 | 0.45 | 0.54 | 0.51 | 0.52 |
 | reset_release (cases), RSTB 0.3 to 100 ns after the CLK fall | reset_release | 0 | 0 | 0 | 0 | 0 | 0 |
+| reset_leak (pA), into vg over VCM ± 0.68 V, worse integrator, `signoff sim` on commit d371691 | reset_leak | <= 50 | 1.81 | 1.62 | 5.81 | 21.4 | 5.62 |
+| reset_left (mV), on Ci at RSTB's rise after a clipped window, worst case, same run | reset_leak | <= 1 | 0.236 | 0.239 | 0.215 | 0.238 | 0.215 |
 
 Figures that the design reviews asked for:
 
