@@ -57,6 +57,6 @@ Each figure is from `signoff sim signoff/hibmon_cases.toml reset_leak` with sc_i
 
 The reset_left figures of about 0.2 mV are not charge from the last forced transfer. In a run of the same bench at ss_1v62_m40 on commit d371691 with the waveforms written out, Ci1 and Ci2 held at most 1.2 uV from 200 ns to 1.5 ns before RSTB's rise. CLK falls 2 ns before RSTB starts to rise, and the reading falls inside the disturbance of the p1 edge on the still-closed switch, which was about as large with the old switch.
 
-The planted fault `tests/faults/reset_lvt_pmos.patch` puts the 0.84/0.35 pfet_01v8_lvt back across Ci1, in the schematic and in the layout. With it, reset_leak reads 11817 pA at ff_1v62_85 (`signoff sim` on a patched copy of commit d371691), and the fault check of `signoff run` fails the row at three of the five corners.
+The planted fault `tests/faults/reset_lvt_pmos.patch` puts the 0.84/0.35 pfet_01v8_lvt back across Ci1, in the schematic and in the layout. With it, reset_leak reads 11817 pA at ff_1v62_85 (`signoff sim` on a patched copy of commit d371691), and the fault check of `signoff run signoff/hibmon_cases.toml --only faults` on that commit fails the row at three of the five corners. The clean run of the same check met every row of `signoff/hibmon_cases.toml`, model_step included (0.43 mV at worst, at ff_1v62_85).
 
 The other benches that hold the changed cells were run at every corner of their configuration on commit d371691: decode_step, reset_release, switch_settle, input_track, clock_gap, int2_settle and int2_loop in `signoff/hibmon_cases.toml`, and int1_loop and int2_loop in `signoff/hibmon.toml`. Every row was met. Against the CI run of 6fcee33 the largest moves were switch_residual at fs_1v98_85 (2.7 to 4.7 ppm), int2_residual at ff_1v62_85 (0.062 to 0.043 %) and decode_step, which fell by 0.03 to 0.05 % at every corner.
