@@ -28,8 +28,7 @@ Vrstb rstb_src 0 pwl(0 0 {2*period + 2n} 0 {2*period + 3n} {vdd})
 Rrstb rstb_src rstb 1k
 
 * INPUT AND BIT
-* vin moves in the middle of each p2. The bit moves 20 ns after each CLK rise, once p1 has risen, as the
-* comparator's latch does: a bit that moves while p2d is still high steps the DAC into the closing transfer.
+* vin moves in the middle of each p2, and the bit 20 ns after each CLK rise, once p1 is up, as the comparator's latch does.
 Vin vin_src 0 pwl(@VIN_PWL@)
 Rin vin_src vin 50
 Vbit bit_src 0 pwl(@BIT_PWL@)
