@@ -43,7 +43,9 @@ Xint1 vin vcm vrefp vrefn out p1 p1d p2 p2d bit rstb low low low dbit dbitb ib1 
 Xint2 out vcm vrefp vrefn v2 p1 p1d p2 p2d dbit dbitb rstb ib2 vdd 0 integrator2
 
 * The default reltol leaves about 100 uV on the integrating node while the virtual-ground switch conducts weakly at ss.
-.options reltol=1e-4
+* No latch decides here, so KLU and the default trtol serve. Against trtol = 1 with Sparse they moved the worst
+* difference from the model by 4 uV at ff_1v62_85, in 43 % less time.
+.options reltol=1e-4 klu trtol=7
 
 .control
 set wr_vecnames

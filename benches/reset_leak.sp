@@ -54,6 +54,10 @@ Xbias ib1 ib2 vdd 0 ibias
 Xint1 vin vcm vrefp vrefn v1 p1 p1d p2 p2d bit rstb low low low dbit dbitb ib1 vdd 0 integrator1
 Xint2 v1 vcm vrefp vrefn v2 p1 p1d p2 p2d dbit dbitb rstb ib2 vdd 0 integrator2
 
+* No latch decides here, so KLU, the default trtol and a 10 ns step cap serve. Against trtol = 1, Sparse and a
+* 2 ns cap they moved left_mv by 13 uV and leak_pa by nothing at tt_1v80_27, in a third of the time.
+.options klu trtol=7
+
 .control
 set num_threads=1
 save v(vdd) v(rstb) v(v1) v(v2) v(xint1.vg) v(xint2.vg) vhold1#branch vhold2#branch
@@ -65,7 +69,7 @@ let k = 0
 foreach side 1 -1
   alterparam polarity = $side
   reset
-  tran 1n $&tstop 0 2n
+  tran 1n $&tstop 0 10n
   let half = v(vdd)[0] / 2
   let ci1 = v(v1) - v(xint1.vg)
   let ci2 = v(v2) - v(xint2.vg)

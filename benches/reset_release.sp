@@ -31,13 +31,17 @@ Xdec p1d p2d bit rstb 0 0 0 en_in enb_in en_cm123 enb_cm123 en_cm4 enb_cm4 en_rp
 Xsc vin vcm vrefp vrefn vg out p1 p2 en_in enb_in en_cm123 enb_cm123 en_cm4 enb_cm4 en_rp123 enb_rp123 en_rn123 enb_rn123 en_rp4 enb_rp4 en_rn4 enb_rn4 rst vdd 0 sc_int1
 Eota out vcm_src vcm_src vg 1000
 
+
+* KLU and a 10 ns step cap in place of 0.5 ns gave the same dbit levels at tt_1v80_27, ss_1v62_m40 and
+* ff_1v98_85 in a third of the time. The sources' edges still force the fine steps at every release.
+.options klu
 .control
 save v(dbit) v(vdd)
 let errors = 0
 foreach d 0.3n 0.6n 2n 8n 100n
   alterparam delay = $d
   reset
-  tran 0.5n 3.5u
+  tran 0.5n 3.5u 0 10n
   * middle of the p2 of release, and of the p2 after it
   meas tran first find v(dbit) at=2.25u
   meas tran second find v(dbit) at=3.23u

@@ -174,3 +174,81 @@ The first cut was reviewed from its netlists, its whole-modulator waveforms and 
      - minor
      - model_count runs only the block simulations that a count needs (DC curves, settling and the comparator) beside its two transistor runs, and the gain-code bench runs in ``make testmode`` outside CI, because the whole-modulator runs alone take CI past 30 minutes (see the README).
      - The CI wall time in the README and the cpu_time row of ``signoff/pending``.
+
+Review of the built modulator
+-----------------------------
+
+The built modulator was reviewed from its netlists and layouts, whole-modulator transients with the integrators' outputs saved, a sweep of the leakage into the first virtual ground, the model over 30 noise seeds and against an independent loop, and one-line mutants of the model. The rows below are numbered as that review's findings. Finding 6 (the crossing passives), and findings 8 to 10 (the records, the controller's bench and the layout checks), are not yet taken up and stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in hibmon
+     - Covered by
+   * - B1
+     - The reset switch across Ci1 (and Ci2) was a minimum-length pfet_01v8_lvt with its gate at VDD, which conducts once the output nears VDD: 11.8 nA into vg at VCM + 0.68 V at ff_1v62_85, an error that is one-sided and not noise-shaped.
+     - critical
+     - Both resets are one LVT NMOS (2 um in sc_int1, 1 um in sc_int2), wide enough to empty Ci within the controller's two reset clocks at ss_1v62_m40. sc_int1 lost its rstb port and was redrawn.
+     - reset_leak (at most 50 pA within VCM ± 0.68 V) and reset_left (at most 1 mV at RSTB's release after a clipped window), both integrators at five corners; model_step; the planted fault ``tests/faults/reset_lvt_pmos.patch``, which fails both reset_leak and model_step.
+   * - B2
+     - The model took its DC curves from the OTAs loaded by capacitors, so no switch entered it, and a count cannot show a wrong model.
+     - major
+     - The DC curve and the leakage into vg come from each integrator held in p1 with its own switches (int1_dc, int2_dc), and each whole clock of the integrators' settling benches gives the model its input and DAC gains and the charge injected after each DAC level. int1_step drives the first integrator on transistors with the model's -6 dBFS record across both peaks of v1 and compares every clock with the model's prediction.
+     - model_step (at most 1 mV, five corners), and model_match from the same whole-modulator runs as the counts.
+   * - B3
+     - The SNDR verdict was one noise draw: 85.2 to 87.5 dB over 30 seeds at ff_1v62_85.
+     - major
+     - The sndr row is judged on the mean powers of 16 fixed seeds, and model_sndr prints the worst and best seed.
+     - sndr and sndr_stretch, and the pytest case on averaging powers.
+   * - B4
+     - The band's lower edge moved with the record length, because the bins at DC took the mean of their neighbours and the flicker below the first bin was left out.
+     - major
+     - The band runs from 1 Hz. The span below the third bin takes the neighbours' mean less the OTA's flicker there, plus the flicker integrated from the ``.noise`` density, swept from 1 Hz.
+     - The pytest cases on the band edge (white noise, a declared flicker density, a record that reaches below 1 Hz), and the 2^17 and 2^20 figures of the datasheet.
+   * - B5
+     - One-line mutants passed every model test: the comparator offset's and the kickback's signs, the settling residual's sign, the two OTA curves exchanged, and a first-order loop test whose loop was never run.
+     - major
+     - A known-answer test for each term, worked from its equation, and the first-order test now runs the model's loop with the second integrator bypassed. A tie on v2 decides 0, and the tests that meet a tie say so.
+     - ``tests/test_model.py``, section on known answers.
+   * - B7
+     - CI ran 24 whole-modulator runs of 441 to 724 s, about 180 CPU minutes, where a later machine may have two cores.
+     - major
+     - model_count's transistor runs are now mod_dc's, so one command bench gives the count, the supply current and the model's count (16 runs left). The run was profiled, and KLU with trtol = 2 is set in the whole-modulator decks. The block benches without a deciding latch use KLU and the default trtol. ``.ci/run`` prints its CPU time.
+     - The CPU time in the README, and the cpu_time row of ``signoff/pending`` while a run stays above 300 s.
+
+Review of the changed plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in hibmon
+     - Covered by
+   * - C1
+     - The one-step check on DC inputs could not see the leak, because v1 stays within about +0.5 V of VCM, where the old switch leaked 65 pA.
+     - critical
+     - int1_step runs the model's -6 dBFS record around the highest and the lowest v1, which reach VCM ± 0.68 V.
+     - model_step at five corners, and the fault ``reset_lvt_pmos``, which reads about 2.4 mV at ff_1v62_85.
+   * - C2
+     - A standard-Vt PMOS reset would leave the reset to the 0.42 um LVT NMOS, and 35 to 45 mV of the last forced transfer at release.
+     - major
+     - The NMOS is 2 um in sc_int1 and 1 um in sc_int2. A 0.42 um switch left 679 mV on Ci1 clipped high at ss_1v62_m40.
+     - reset_left at five corners.
+   * - C3
+     - The OTA's white noise does not enter one to one: the virtual ground's capacitance Cvg gives it a power gain of 1 + 2p + 2p^2 (p = Cvg/Cs1).
+     - major
+     - int1_cvg measures Cvg on the extracted integrator (807 to 855 fF over the four corners), ota1_noise the closed-loop bandwidth of both phases, and the model enters the OTA's noise at the end of both phases. Cvg is not added to the settling.
+     - sndr, and the pytest case on the white-noise gain.
+   * - C4
+     - The CPU budget did not close: 16 runs of 476 s are 127 CPU minutes before any other bench.
+     - major
+     - As B7. Rows that read a whole-modulator run stay in ``signoff/hibmon.toml`` beside it.
+     - The CPU time in the README and ``signoff/pending``.

@@ -32,4 +32,6 @@ The folded term goes as beta kT/Cc, so only the Miller capacitor (with the curre
 
 Attempt 2 came nearest, but it dropped the p2 crossover to 2.3 MHz at ss_1v62_m40, its gain at fs_1v98_85 was 62.8 dB, and its mirror pole (estimated as gm3 over twice M3's gate capacitance plus 15 fF) was only 12 times the p1 crossover at ff_1v98_85. Attempt 3 kept the first cut's bandwidth, but its output could not fall while the first stage slewed, so the p2 transfer did not settle. Attempt 4 halves the Miller capacitor for settling, and its folded term rises by about 40 %, as beta kT/Cc predicts. For attempt 4 the crossover column holds ota_ac's closed-loop bandwidth.
 
-Further levers are a larger Cs1, which lowers kT/C and the OTA terms referred to the input together, and a larger Miller capacitor with more first-stage current. The sink must then grow with the tail to keep the p2 transfer settling, so that lever costs about three times the added tail current.
+Further levers are a larger Cs1 and a larger Miller capacitor with more first-stage current. A larger Cs1 lowers kT/C, and it lowers the OTA's white-noise gain 1 + 2p + 2p^2 through p = Cvg/Cs1, but it leaves the OTA's flicker as it is, because that enters one to one. A larger Miller capacitor needs the sink to grow with the tail to keep the p2 transfer settling, so that lever costs about three times the added tail current.
+
+The folded terms in the tables above count the sample at the end of p2 alone, as if the OTA's noise sat in series with the input. The virtual ground's own capacitance raises them by about 1 + 2p + 2p^2 (see the note on the virtual ground's white noise), so the model now carries 8.6 uV at ff_1v62_85 where the table gives 4.3 uV.
