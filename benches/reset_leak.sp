@@ -54,9 +54,10 @@ Xbias ib1 ib2 vdd 0 ibias
 Xint1 vin vcm vrefp vrefn v1 p1 p1d p2 p2d bit rstb low low low dbit dbitb ib1 vdd 0 integrator1
 Xint2 v1 vcm vrefp vrefn v2 p1 p1d p2 p2d dbit dbitb rstb ib2 vdd 0 integrator2
 
-* No latch decides here, so KLU, the default trtol and a 10 ns step cap serve. Against trtol = 1, Sparse and a
-* 2 ns cap they moved left_mv by 13 uV and leak_pa by nothing at tt_1v80_27, in a third of the time.
-.options klu trtol=7
+* No latch decides here, so the default trtol and a 10 ns step cap serve. Against trtol = 1 and a 2 ns cap they
+* moved left_mv by 13 uV and leak_pa by nothing at tt_1v80_27, in 40 % of the time. KLU is left out, because with
+* it the operating point of the circuit with the old reset PMOS did not converge at tt_1v80_27 and ff_1v62_85.
+.options trtol=7
 
 .control
 set num_threads=1
