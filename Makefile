@@ -10,7 +10,7 @@ CORNERS := tt_1v80_27 ss_1v62_m40 ff_1v98_85 ff_1v62_85
 WORST ?= ff_1v62_85
 BENCHES := ota_ac int1_loop int2_loop ota_offset ibias_startup testmode_zero model_sndr
 CASE_BENCHES := clock_gap comparator_decide comparator_offset switch_settle input_track decode_step int2_settle \
-	reset_release int1_step
+	reset_release reset_leak int1_step
 
 .PHONY: typ corner mc mc-zero crossings ota-op gds layout pictures rtl logic logic-cases flow testmode sndr plots test pytest signoff
 

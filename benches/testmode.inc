@@ -5,9 +5,8 @@
 
 * SOLVER
 * KLU factors this matrix faster than Sparse. It is set here and not in [spice], because KLU breaks .noise in other benches.
-* trtol = 2 in place of the configurations' 1 still steps the latch finely enough: comparator_decide with these
-* options and a 50 ns step cap in place of its 0.05 ns made no wrong decision at any of the five corners.
-.options klu trtol=2
+* trtol stays at 1 here, because ngspice holds any deck with XSPICE devices at 1.
+.options klu
 
 .param vref = 0.5
 .param period = 976.6n

@@ -217,7 +217,7 @@ The built modulator was reviewed from its netlists and layouts, whole-modulator 
    * - B7
      - CI ran 24 whole-modulator runs of 441 to 724 s, about 180 CPU minutes, where a later machine may have two cores.
      - major
-     - model_count's transistor runs are now mod_dc's, so one command bench gives the count, the supply current and the model's count (16 runs left). The run was profiled, and KLU with trtol = 2 is set in the whole-modulator decks. The block benches without a deciding latch use KLU and the default trtol. ``.ci/run`` prints its CPU time.
+     - model_count's transistor runs are now mod_dc's, so one command bench gives the count, the supply current and the model's count (16 runs left). The run was profiled, and KLU is set in both whole-modulator decks, with trtol = 2 in mod_dc's. The block benches without a deciding latch use KLU and the default trtol. ``.ci/run`` prints its CPU time.
      - The CPU time in the README, and the cpu_time row of ``signoff/pending`` while a run stays above 300 s.
 
 Review of the changed plan

@@ -24,7 +24,7 @@ The loop has the Boser-Wooley form with two delaying integrators of coefficient 
 | sc_int1 | `cells/sc_int1.spice`, `layout/sc_int1.tcl` | Cs1 = 4 x 250 fF, Ci1 = 8 x 250 fF in a common-centroid array with a dummy ring, lvt transmission gates, 6 um lvt virtual-ground switches, a 2 um lvt NMOS reset across Ci1 | drawn |
 | decode1 | `cells/decode1.spice` | gate decode of sc_int1 for the phases, the bit and the test mode, and the reset hold that forces the DAC bit | schematic |
 | ota2 | `cells/ota2.spice` | second-integrator OTA, 1 pF Miller capacitor, 8 tail and 16 sink units | schematic |
-| sc_int2 | `cells/sc_int2.spice` | Cs2 = 250 fF, Ci2 = 2 x 250 fF and its own few decode gates | schematic |
+| sc_int2 | `cells/sc_int2.spice` | Cs2 = 250 fF, Ci2 = 2 x 250 fF, a 1 um lvt NMOS reset across Ci2 and its own few decode gates | schematic |
 | comparator | `cells/comparator.spice` | StrongARM latch, stage inverters, set-reset latch, bit-line buffers | schematic |
 | clockgen | `cells/clockgen.spice` | NAND non-overlap generator with delayed phases p1d and p2d | schematic |
 | ibias | `cells/ibias.spice` | weak-inversion beta multiplier (N = 8, res_high_po) with a start-up branch that shuts off | schematic |
@@ -76,7 +76,7 @@ The log of `make logic` on commit 0ce536b (`build/logic_sim/logic_sim.log`) show
 
 ## Results
 
-Every figure below comes from the `signoff run` of each configuration inside `.ci/run` on a clean clone of commit 6fcee33 on 2026-12-25, unless its row names another run. In every bench that holds ota or sc_int1, those two cells were simulated from their Magic extraction (capacitance only) and the other cells from their schematics. signoff labels such a figure "on the schematic", because some cells of the bench are schematic. The model's figures come from block simulations run the same way at each corner. Only a run whose last line is SIGNOFF PASS is signed off, and every configuration below ended so in that run.
+Every figure below comes from the `signoff run` of each configuration inside `.ci/run` on a clean clone of commit 047ef0f on 2026-12-25, unless its row names another run. In every bench that holds ota or sc_int1, those two cells were simulated from their Magic extraction (capacitance only) and the other cells from their schematics. signoff labels such a figure "on the schematic", because some cells of the bench are schematic. The model's figures come from block simulations run the same way at each corner. Only a run whose last line is SIGNOFF PASS is signed off, and every configuration below ended so in that run.
 
 Locked rows of the specification (`signoff/hibmon.toml`):
 
@@ -86,25 +86,26 @@ Locked rows of the specification (`signoff/hibmon.toml`):
 | loop_pm (deg), worst of p1, p2 at VCM and VCM ± 0.68 V | int1_loop | >= 60 | 84.8 | 84.5 | 83.1 | 76.8 |
 | pole_split (x), same cases | int1_loop | >= 4 | 5.36 | 6.59 | 4.63 | 4.89 |
 | int2_pm (deg), worst at VCM and VCM ± 0.51 V | int2_loop | >= 60 | 75.3 | 77.0 | 73.6 | 72.9 |
-| ones at -0.5, 0, +0.5 Vref | mod_dc | | 65, 129, 192 | 65, 129, 192 | 65, 129, 192 | 65, 129, 192 |
+| ones at -0.5, 0, +0.5 Vref, transistors | mod_dc | | 65, 128, 192 | 65, 128, 192 | 65, 129, 192 | 65, 129, 193 |
 | first eight counted bits at -0.5, 0, +0.5 Vref | mod_dc | equal at every corner | 11000000, 11001100, 11101101 | same | same | same |
-| count_typ, count_error (counts) | mod_dc | <= 3 | 1 | 1 | 1 | 1 |
-| supply_current (uA) at -0.5, 0, +0.5 Vref | mod_dc | <= 500 (stretch 300) | 105.8, 108.0, 110.1 | | | |
+| count_typ, count_error (counts), worst input | mod_dc | <= 3 | 1 | 1 | 1 | 1 |
+| ones at -0.5, 0, +0.5 Vref, model | mod_dc | | 65, 129, 192 | 65, 129, 192 | 65, 128, 192 | 65, 129, 192 |
+| model_match (counts), worst input | mod_dc | <= 2 | 1 | 1 | 1 | 1 |
+| supply_current (uA) at -0.5, 0, +0.5 Vref | mod_dc | <= 500 (stretch 300) | 105.9, 108.0, 110.1 | | | |
 | bias_startup (%) | ibias_startup | <= 5 | 0.0002 | 0.0003 | 0.015 | 0.016 |
-| zero_code (LSB), controller co-simulated | testmode_zero | <= 4 | 0 | 0 | 0 | 0 |
-| WORD and the latch's ones count | testmode_zero | equal | 128, 128 | 128, 128 | 128, 128 | 128, 128 |
+| zero_code (LSB), controller co-simulated | testmode_zero | <= 4 | 1 | 1 | 1 | 1 |
+| WORD and the latch's ones count | testmode_zero | equal | 129, 129 | 129, 129 | 129, 129 | 129, 129 |
 | ota_offset, sigma of 30 seeds (mV) | ota_offset | stretch, no limit | 1.43 | | | |
-| zero_code_with_offset (goal), worst zero code plus 3 sigma | | <= 6 | 1.10 | | | |
-| sndr (dB), 2^17 clocks | model_sndr | >= 80 (stretch 86) | 86.45 | 87.63 | 85.72 | 85.73 |
-| in-band noise and distortion (uV rms) | model_sndr | | 8.43, 0 | 7.31, 0.82 | 9.17, 0 | 9.15, 0 |
-| model_match (counts), worse of ±0.5 Vref | model_count | <= 2 | 1 | 0 | 0 | 1 |
-| ones at -0.5, +0.5 Vref, transistors and model | model_count | | 65, 192 and 65, 193 | 65, 192 and 65, 192 | 65, 192 and 65, 192 | 65, 192 and 65, 193 |
+| zero_code_with_offset (goal), worst zero code plus 3 sigma | | <= 6 | 2.10 | | | |
+| sndr (dB), mean of 16 seeds, 2^17 clocks, 1 Hz to 2 kHz | model_sndr | >= 80 (stretch 86) | 84.51 | 85.95 | 83.48 | 83.44 |
+| worst and best seed (dB) | model_sndr | | 83.68, 85.67 | 85.09, 87.39 | 82.62, 84.65 | 82.53, 84.76 |
+| in-band noise and distortion (uV rms) | model_sndr | | 10.50, 0.91 | 8.89, 0.82 | 11.85, 0.69 | 11.88, 0.88 |
 | logic_failures, logic_unknown | logic_sim | 0, 0 | 0, 0 | | | |
 | flow_setup_slack, flow_hold_slack (ns), flow_violations | logic_flow | >= 0, >= 0, 0 | 19.38, 0.111, 0 | | | |
 
-The supply current of 110 uA uses the whole of the 110 uA budget of the plan, and a quarter of the specification's stretch limit. The stretch row of 86 dB is missed by 0.3 dB at both ff corners, where the first OTA's noise is above its aim. The logic and flow rows stand at tt_1v80_27 only, because Icarus has no corner and the flow times its own slow and fast Liberty corners. The setup slack of 19.38 ns is that of the TEST and SEL inputs against the 20 ns bound that `flow/constraint.sdc` puts on them, not a margin of the 976.6 ns clock.
+mod_dc runs the whole modulator on transistors at one input, then the model from the same reset state with the block simulations of the same corner, so the counts, the supply current and the model's agreement all come from one run. The supply current of 110 uA is 37 % of the specification's stretch limit of 300 uA. The stretch row of 86 dB is missed at every corner, because the capacitance on the first virtual ground raises the OTA's folded white noise (see the notes on the virtual ground's noise and on the stretch levers). The row of 80 dB holds with 3.4 dB to spare at ff_1v62_85. The logic and flow rows stand at tt_1v80_27 only, because Icarus has no corner and the flow times its own slow and fast Liberty corners. The setup slack of 19.38 ns is that of the TEST and SEL inputs against the 20 ns bound that `flow/constraint.sdc` puts on them, not a margin of the 976.6 ns clock.
 
-The gain code runs in `make testmode` and not in CI (see below). Its run of `signoff run signoff/gain_code.toml` on commit 7ae92f7 gave SIGNOFF PASS, with the same words as an earlier run on commit 8c43a72:
+The gain code runs in `make testmode` and not in CI (see below). Its last run, `signoff run signoff/gain_code.toml` on commit 7ae92f7, gave SIGNOFF PASS. That was before the reset switch and the model changed, and it has not been run since:
 
 | Row | Bench | Limit | tt_1v80_27 | ss_1v62_m40 |
 |---|---|---|---|---|
@@ -117,21 +118,22 @@ The project's own rows (`signoff/hibmon_cases.toml`, which adds fs_1v98_85 as a 
 
 | Row | Bench | Limit | tt_1v80_27 | ss_1v62_m40 | ff_1v98_85 | ff_1v62_85 | fs_1v98_85 |
 |---|---|---|---|---|---|---|---|
-| gap_min (ns) | clock_gap | >= 3 | 5.33 | 7.85 | 4.21 | 6.35 | 4.57 |
-| gap_max (ns) | clock_gap | <= 20 | 5.36 | 7.90 | 4.24 | 6.38 | 4.59 |
+| gap_min (ns) | clock_gap | >= 3 | 5.33 | 7.84 | 4.21 | 6.35 | 4.58 |
+| gap_max (ns) | clock_gap | <= 20 | 5.36 | 7.89 | 4.24 | 6.39 | 4.60 |
 | comparator_wrong (decisions) | comparator_decide | 0 | 0 | 0 | 0 | 0 | 0 |
 | comparator_delay at 1 mV (ns) | comparator_decide | <= 50 | 1.12 | 1.52 | 0.91 | 1.26 | 1.15 |
 | comparator_offset, sigma of 30 seeds (mV) | comparator_offset | <= 15 | 8.84 | | | | |
 | ota_gain_cases (dB) | ota_ac | >= 60 | 65.9 | 65.4 | 64.1 | 63.9 | 61.7 |
 | ota_systematic_offset (mV) | ota_ac | ± 2 | 0.04 | -0.07 | 0.18 | 0.11 | 0.27 |
 | int2_crossover, p2 (MHz) | int2_loop | >= 2 | 4.95 | 4.10 | 5.98 | 5.70 | 5.96 |
-| int2_residual (%) | int2_settle | <= 1 | 0.071 | 0.19 | 0.038 | 0.062 | 0.033 |
-| switch_residual, spread of the p2 residual (ppm) | switch_settle | <= 200 | 11.6 | 139 | 4.1 | 4.7 | 2.7 |
+| int2_residual (%) | int2_settle | <= 1 | 0.071 | 0.19 | 0.038 | 0.043 | 0.030 |
+| switch_residual, spread of the p2 residual (ppm) | switch_settle | <= 200 | 12.4 | 138 | 2.9 | 4.7 | 4.7 |
 | track_tau, VIN 0.75 to 1.1 V (ns) | input_track | <= 20 | 3.47 | 12.7 | 1.57 | 3.58 | 2.25 |
-| decode_step (%) | decode_step | <= 1 | 0.48 | 0.45 | 0.54 | 0.51 | 0.52 |
+| decode_step (%) | decode_step | <= 1 | 0.44 | 0.42 | 0.50 | 0.47 | 0.47 |
 | reset_release (cases), RSTB 0.3 to 100 ns after the CLK fall | reset_release | 0 | 0 | 0 | 0 | 0 | 0 |
-| reset_leak (pA), into vg over VCM ± 0.68 V, worse integrator, `signoff sim` on commit d371691 | reset_leak | <= 50 | 1.81 | 1.62 | 5.81 | 21.4 | 5.62 |
-| reset_left (mV), on Ci at RSTB's rise after a clipped window, worst case, same run | reset_leak | <= 1 | 0.236 | 0.239 | 0.215 | 0.238 | 0.215 |
+| reset_leak (pA), into vg over VCM ± 0.68 V, worse integrator | reset_leak | <= 50 | 1.81 | 1.62 | 5.81 | 21.4 | 5.62 |
+| reset_left (mV), on Ci at RSTB's rise after a clipped window, worst case | reset_leak | <= 1 | 0.223 | 0.250 | 0.248 | 0.231 | 0.268 |
+| model_step (mV), first integrator on transistors against the model, worst clock | int1_step | <= 1 | 0.015 | 0.123 | 0.009 | 0.427 | 0.027 |
 
 Figures that the design reviews asked for:
 
@@ -143,23 +145,25 @@ Figures that the design reviews asked for:
 | Gain, output at VCM - 0.68 V (dB) | ota_ac | 64.3 | 61.0 | 62.8 | 50.9 |
 | In-band input noise, 15.6 Hz to 2 kHz (uV rms) | ota_ac | 3.55 | 3.29 | 3.72 | 3.72 |
 | White input noise density (nV/√Hz) | ota_ac | 19.0 | 16.5 | 20.5 | 20.8 |
-| Folded white noise in band (uV rms) | ota_ac | 3.49 | 2.76 | 4.20 | 4.21 |
+| Folded white noise in band, p2 sample alone (uV rms) | ota_ac | 3.49 | 2.76 | 4.20 | 4.21 |
+| Cvg, the first virtual ground less Ci1 and Cs1 (fF) | model_sndr | 825 | 855 | 807 | 820 |
+| OTA flicker from 1 Hz and folded white noise with the virtual ground's gain (uV rms) | model_sndr | 4.48, 7.17 | 4.11, 5.73 | 4.77, 8.52 | 4.75, 8.61 |
 | Second-stage PMOS and sink saturation voltage (mV) | ota_op (schematic) | 82 / 81 | 59 / 58 | 107 / 103 | 107 / 102 |
 | Loop crossover, integrator 1, p1 / p2, worst (MHz) | int1_loop | 7.14 / 5.17 | 5.74 / 4.18 | 8.56 / 6.23 | 6.48 / 4.76 |
 | Loop crossover, integrator 2, p1 / p2, worst (MHz) | int2_loop | 6.39 / 4.95 | 5.33 / 4.10 | 7.63 / 5.98 | 7.25 / 5.70 |
 | Second integrator, p2d to 90 % of a 0.6 V step (ns) | int2_settle | 97.5 | 195 | 71.0 | 74.9 |
 | Comparator kickback into the second integrator's output (mV) | comparator_decide | 8.7 | 5.6 | 12.0 | 8.8 |
-| Analysis time of one run (s) | mod_dc | 486 to 508 | 490 to 529 | 495 to 499 | 506 to 529 |
-| Analysis time of one run (s) | testmode_zero | 677 | 629 | 619 | 574 |
+| Analysis time of one run (s) | mod_dc | 475 to 503 | 491 to 526 | 385 to 477 | 372 to 383 |
+| Analysis time of one run (s) | testmode_zero | 530 | 515 | 501 | 482 |
 
-The ota_op figures are from `make ota-op` at commit ec5bcd0, whose cells are those of commit 633092f. The analysis times were taken in CI, where the 24 whole-modulator runs of mod_dc, testmode_zero and model_count share the machine eight at a time. The OTA noise and the slewing of the second integrator are on the pending list, with their notes in `doc/notes/`.
+The ota_op figures are from `make ota-op` at commit ec5bcd0, whose cells are those of commit 633092f. The analysis times were taken in CI, where the 16 whole-modulator runs of mod_dc and testmode_zero share the machine eight at a time with the model's block simulations. mod_dc's deck uses KLU with trtol = 2, and testmode_zero's KLU with trtol = 1, to which ngspice holds any deck with XSPICE devices. The OTA noise, the slewing of the second integrator and the run time are on the pending list, with their notes in `doc/notes/`.
 
 Drawn cells, each signed off by its own configuration of kind analog:
 
 | Cell | Area (um2) | DRC (Magic, KLayout) | LVS | Row on the extracted cell | tt_1v80_27 | ss_1v62_m40 | ff_1v98_85 | ff_1v62_85 | Verdict |
 |---|---|---|---|---|---|---|---|---|---|
 | ota | 8602 | 0, 0 | match | ota_alone_gain >= 60 dB | 65.9 | 65.9 | 63.6 | 63.3 | SIGNOFF PASS |
-| sc_int1 | 8857 | 0, 0 | match | cap_ratio 0.495 to 0.505 | 0.4993 | 0.4994 | 0.4992 | 0.4992 | SIGNOFF PASS |
+| sc_int1 | 8857 | 0, 0 | match | cap_ratio 0.495 to 0.505 | 0.4994 | 0.4995 | 0.4993 | 0.4993 | SIGNOFF PASS |
 
 ![ota layout](doc/ota_layout.png) ![sc_int1 layout](doc/sc_int1_layout.png)
 
@@ -177,7 +181,7 @@ make layout     # draws ota and sc_int1 in Magic, then DRC, LVS, extraction and 
 
 | Target | What it runs |
 |---|---|
-| `make corner CORNER=ss_1v62_m40` | every bench of both model configurations at one corner |
+| `make corner CORNER=ss_1v62_m40` | the benches of both model configurations at one corner, model_sndr and int1_step included |
 | `make mc` | ota_offset over the 30 fixed mismatch seeds |
 | `make mc-zero` | testmode_zero over eight fixed seeds at tt_1v80_27, outside CI |
 | `make crossings` | the short benches at the eleven crossing corners, from a configuration written into `build/`, outside CI |
@@ -187,11 +191,11 @@ make layout     # draws ota and sc_int1 in Magic, then DRC, LVS, extraction and 
 | `make logic` | logic_sim, the controller's self-checking testbench around the model's bit streams |
 | `make flow` | logic_flow, the controller through OpenROAD on sky130hd at its slow and fast corners |
 | `make testmode` | testmode_zero at every corner and the gain code at tt_1v80_27 and ss_1v62_m40 (`signoff/gain_code.toml`), both with the controller co-simulated, then logic_sim |
-| `make sndr` | model_sndr at every corner, then the model over 2^20 clocks from the same block simulations |
+| `make sndr` | model_sndr at every corner, then the model over 2^20 clocks and 16 seeds from the same block simulations |
 | `make plots` | the datasheet's plots in `doc/`, from `make sndr` and the ota_ac and int1_loop runs at the worst corner |
 | `make logic-cases` | rewrites `tests/cases/logic/` from the model |
 
-The whole of `.ci/run` on a clean clone of commit 6fcee33, with an empty HOME, took 37 min 40 s of wall time on 8 cores and exited 0, with SIGNOFF PASS for ota, sc_int1, hibmon and hibmon_cases. `signoff/hibmon.toml` took 33 min of it, most of that in the 24 whole-modulator runs of mod_dc, testmode_zero and model_count, whose analysis times were 486 to 724 s. That is past the 30 minutes that CI may take, so the gain-code bench, which would add two runs of 1361 and 1367 s of analysis (tt_1v80_27 and ss_1v62_m40, each two windows long), runs in `make testmode` and not in CI. An earlier run of commit e0d5d0e passed every row of the specification and failed only on the planted sndr fault, which with 4 sink units left one corner without a figure. It was resized to 8 units in commit a1fb20e. A later run of commit 7ae92f7 in a fresh clone under `/tmp` exited 0 with the same figures in 41 min 51 s, sharing the machine with the gain-code run. There signoff marked its lock check not applicable, because no locked copy of the limits sat beside that clone to compare with.
+The whole of `.ci/run` on a clean clone of commit 047ef0f, with an empty HOME, took 26.5 min of wall time on 8 cores and 167.2 min of CPU time (user 165.7, system 1.5, its children included, as `.ci/run` prints at its end), and exited 0 with SIGNOFF PASS for ota, sc_int1, hibmon and hibmon_cases. It shared the machine during its first ten minutes or so with `make sndr` and the plot runs. The 16 whole-modulator runs of mod_dc and testmode_zero took 125 of those CPU minutes, at 372 to 530 s each. That is past the 120 CPU minutes that CI may spend and the 150 at most, so the run time stays on the pending list (see the note on the run time of mod_dc). For the same reason the gain-code bench, which would add two runs of about 1360 s of analysis (tt_1v80_27 and ss_1v62_m40, each two windows long), runs in `make testmode` and not in CI. signoff marked its lock check not applicable there, because no locked copy of the limits sat beside that clone to compare with; `signoff lock` in the project's own checkout passes.
 
 ## Layout of the repository
 
@@ -204,7 +208,7 @@ The whole of `.ci/run` on a clean clone of commit 6fcee33, with an empty HOME, t
 | `rtl/` | the test-mode controller, its testbench and its d_cosim wrapper |
 | `flow/` | OpenROAD-flow-scripts configuration and constraints of the controller |
 | `hibmon/` | Python: the loop model and its benches, the block simulations behind it, the ones count of a transistor run, the test-mode records, the logic bench and flow scripts, and the crossing-corner configuration |
-| `scripts/` | the layout picture and datasheet plot scripts |
+| `scripts/` | the layout picture and datasheet plot scripts, and the model's pricing of the stretch levers |
 | `signoff/` | configurations, the locked limits and the pending list |
 | `tests/` | pytest tests and the planted faults |
 | `doc/` | datasheet, design review table, crossings, mismatch, notes on design failures, plots |

@@ -151,7 +151,7 @@ The window is not robust. A 20-clock run at ff_1v62_85 showed steps of up to 1.5
 
 ## Result
 
-KLU with trtol = 2 is set in the whole-modulator decks (`benches/modulator.inc` and `benches/testmode.inc`), and nothing else. `[spice]` keeps trtol = 1 for every other bench, and comparator_decide is unchanged: no wrong decision, and delays of 1.123, 1.525, 0.913, 1.262 and 1.149 ns at tt_1v80_27, ss_1v62_m40, ff_1v98_85, ff_1v62_85 and fs_1v98_85.
+KLU with trtol = 2 is set in mod_dc's deck (`benches/modulator.inc`), and KLU alone in testmode_zero's (`benches/testmode.inc`), where ngspice holds trtol at 1 for the XSPICE devices. `[spice]` keeps trtol = 1 for every other bench, and comparator_decide is unchanged: no wrong decision, and delays of 1.123, 1.525, 0.913, 1.262 and 1.149 ns at tt_1v80_27, ss_1v62_m40, ff_1v98_85, ff_1v62_85 and fs_1v98_85.
 
 - Identical bits hold for no change of the numerical path, a tighter reltol included (see why the bits move), so the levers were judged on the counts, the first eight bits and the latch's decisions. KLU alone kept every count and the first eight bits at all twelve runs of the table above.
 - trtol = 2 keeps the latch's decisions right with the decision's own time step: comparator_decide with KLU, trtol = 2 and a 50 ns step cap in place of its 0.05 ns made no wrong decision at the five corners, with 1 mV delays of 1.097, 1.528, 0.891, 1.231 and 1.133 ns.
@@ -181,3 +181,5 @@ Every run up to the result was made with `signoff sim` on the worktree at commit
 Most runs were made four at a time on the shared eight-core machine. Repeats of the unchanged +0.5 Vref runs, two or three at a time, took 472.1, 490.5, 430.0 and 456.7 s at tt_1v80_27, ss_1v62_m40, ff_1v98_85 and ff_1v62_85 with the same points and bits, so the analysis times spread by up to 7 % with the load of the machine. The runs one at a time were made last, with a load average of 1.0 to 2.0 on the machine, and also kept their points and bits.
 
 The runs of the result's table were made with `signoff sim` on two copies of the tree of commit d9333dd, one with each setting, and the comparator_decide runs with trtol = 2 on a private copy of the bench in the second.
+
+In the CI run of commit 047ef0f, on eight cores shared with the rest of CI, the twelve mod_dc runs took 372 to 526 s and the four testmode_zero runs 482 to 530 s. testmode_zero keeps trtol = 1, because ngspice holds any deck with XSPICE devices at 1, so it gains from KLU alone. The whole of `.ci/run` took 167.2 CPU minutes, of which these 16 runs took 125.
