@@ -5,8 +5,8 @@
 
 * SOLVER
 * KLU factors this matrix faster than Sparse. It is set here and not in [spice], because KLU breaks .noise in other benches.
-* trtol stays at 1 here, because ngspice holds any deck with XSPICE devices at 1.
-.options klu
+* trtol = 2 as in mod_dc's deck; ngspice lowers it to 1 in a deck with XSPICE devices unless xtrtol is set in .control.
+.options klu trtol=2
 
 .param vref = 0.5
 .param period = 976.6n

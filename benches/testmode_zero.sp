@@ -6,6 +6,7 @@
 .include $ROOT/benches/testmode.inc
 
 .control
+set xtrtol=2
 * DONE is written at the 261st falling CLK edge, and the latch count needs the next rising edge.
 let tstop = 261.6 * 976.6e-9
 save v(clk) v(rstb) v(dout) v(vdd) v(sel) v(done) v(pol) v(word8) v(word7) v(word6) v(word5) v(word4) v(word3) v(word2) v(word1) v(word0)

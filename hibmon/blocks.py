@@ -1,8 +1,11 @@
 import argparse
+import fcntl
+import hashlib
 import json
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 import time
@@ -201,23 +204,24 @@ def spice_env(workdir):
 
 def simulate(simulation, workdir, env):
     deck = workdir / f"{simulation.name}.sp"
-    log = workdir / f"{simulation.name}.log"
     for table in simulation.tables:
         (workdir / table).unlink(missing_ok=True)
     deck.write_text(fill(simulation.template, simulation.values))
-
     start = time.monotonic()
-    with open(log, "w") as handle:
+    with open(workdir / f"{simulation.name}.log", "w") as handle:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, env=env,
                                 stdout=handle, stderr=subprocess.STDOUT)
-    seconds = time.monotonic() - start
+    return outcome(simulation, workdir, result.returncode, time.monotonic() - start)
 
+
+def outcome(simulation, workdir, returncode, seconds):
+    log = workdir / f"{simulation.name}.log"
     text = log.read_text(errors="replace")
     errors = log_errors(text)
     if errors:
         raise SimulationError(f"{log}: {errors[0]}" + (f" (and {len(errors) - 1} more)" if len(errors) > 1 else ""))
-    if result.returncode != 0:
-        raise SimulationError(f"{log}: ngspice exited with {result.returncode}")
+    if returncode != 0:
+        raise SimulationError(f"{log}: ngspice exited with {returncode}")
     figures = parse_figures(text)
     missing = [name for name in simulation.figures if name not in figures]
     if missing:
@@ -229,10 +233,57 @@ def simulate(simulation, workdir, env):
     return Outcome(figures, tables, seconds)
 
 
-def run_all(simulations, workdir, jobs):
+# SHARED SIMULATIONS
+# The benches of one signoff run need the same block simulations at a corner (mod_dc at three inputs, and
+# model_sndr). Each is simulated once, in a folder named by a hash of its deck, and the other benches copy its
+# deck, log and tables. The decks include copies of the corner's header and netlist, which the hash covers too.
+
+def shared_corner(corner, shared, drop):
+    """Copy the corner's netlist and header into shared, less comments and the bench's own parameters."""
+    own = [re.compile(rf"\.param\s+{name}\s*=", re.IGNORECASE) for name in drop]
+    header = [line for line in corner.header.read_text().splitlines()
+              if not line.startswith("*") and not any(pattern.match(line) for pattern in own)]
+    header = "\n".join(header) + "\n"
+    netlist = "".join(line for line in corner.netlist.read_text().splitlines(keepends=True) if not line.startswith("*"))
+    key = hashlib.sha256((header + "\0" + netlist).encode()).hexdigest()[:16]
+    folder = Path(shared).resolve() / f"{corner.name}-{key}"
+    folder.mkdir(parents=True, exist_ok=True)
+    with open(folder / "lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if not (folder / "cells.spice").is_file():
+            (folder / "header.spice").write_text(header)
+            (folder / "cells.spice").write_text(netlist)
+    return folder
+
+
+def simulate_shared(simulation, workdir, env, folder):
+    """Simulate once in folder/NAME-HASH, or wait for the bench that does; then copy its files into workdir."""
+    deck = fill(simulation.template, simulation.values)
+    home = folder / f"{simulation.name}-{hashlib.sha256(deck.encode()).hexdigest()[:16]}"
+    home.mkdir(exist_ok=True)
+    with open(home / "lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        done = home / "done.json"
+        if done.is_file():
+            seconds, ran = json.loads(done.read_text())["seconds"], False
+        else:
+            seconds, ran = simulate(simulation, home, env).seconds, True
+            done.write_text(json.dumps({"seconds": seconds}) + "\n")
+    for name in (f"{simulation.name}.sp", f"{simulation.name}.log", *simulation.tables):
+        shutil.copyfile(home / name, workdir / name)
+    with open(workdir / "shared.txt", "a") as record:
+        record.write(f"{simulation.name}: {'simulated in' if ran else 'copied from'} {home}\n")
+    return outcome(simulation, workdir, 0, seconds if ran else 0.0)
+
+
+def run_all(simulations, workdir, jobs, shared=None):
     env = spice_env(workdir)
+    if shared is None:
+        job = lambda sim: simulate(sim, workdir, env)
+    else:
+        job = lambda sim: simulate_shared(sim, workdir, env, shared)
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {sim.name: pool.submit(simulate, sim, workdir, env) for sim in simulations}
+        futures = {sim.name: pool.submit(job, sim) for sim in simulations}
         failures, outcomes = [], {}
         for name, future in futures.items():
             try:
@@ -616,21 +667,27 @@ def parse_parts(parts):
     return [part for part in PARTS if part in parts]
 
 
-def run(parts, workdir, jobs=2, figures=None, integrators=("int1", "int2")):
+def run(parts, workdir, jobs=2, figures=None, integrators=("int1", "int2"), shared=None, drop=()):
     """Simulate the parts at the corner that the environment names and return the JSON's dict.
 
     integrators narrows the dc and settle parts to some of the two, for benches of one integrator.
+    shared names a folder where the benches of one run share their simulations; drop lists the bench's own
+    parameters, which the header sets and no block deck reads.
     """
     parts = parse_parts(parts)
     corner = Corner.from_env()
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / "shared.txt").unlink(missing_ok=True)
     common = {"HEADER": corner.header.resolve(), "NETLIST": corner.netlist.resolve(), "ROOT": ROOT}
+    if shared is not None:
+        shared = shared_corner(corner, shared, drop)
+        common.update(HEADER=shared / "header.spice", NETLIST=shared / "cells.spice")
 
     planned = {part: BUILDERS[part][0](corner, common, integrators) for part in parts}
     # The longest runs go first, so that the pool ends at about the same time on every worker.
     order = [part for part in ("settle", "dc", "comparator", "noise") if part in parts]
-    outcomes = run_all([sim for part in order for sim in planned[part]], workdir, max(1, jobs))
+    outcomes = run_all([sim for part in order for sim in planned[part]], workdir, max(1, jobs), shared)
 
     data = {"corner": corner.name, "vdd": corner.vdd, "temp": corner.temp, "vcm": corner.vdd / 2}
     for part in parts:

@@ -9,7 +9,7 @@ import threading
 
 import numpy as np
 
-from hibmon import blocks, count, model, testmode
+from hibmon import blocks, count, model, testmode, units
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SNDR_CLOCKS = 2 ** 17
@@ -95,9 +95,15 @@ def modulator_deck(xin, header, netlist, root=ROOT):
 
 # BLOCK SIMULATIONS
 
-def block_data(parts, workdir, jobs):
+def shared_folder():
+    """Beside the bench folders of this signoff run, where its benches share their block simulations."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    return os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(folder))), "shared_blocks") if folder else None
+
+
+def block_data(parts, workdir, jobs, drop=()):
     os.makedirs(workdir, exist_ok=True)
-    data = blocks.run(parts, workdir, jobs)
+    data = blocks.run(parts, workdir, jobs, shared=shared_folder(), drop=drop)
     path = os.path.join(workdir, "blocks.json")
     with open(path, "w") as handle:
         json.dump(data, handle, indent=1)
@@ -134,11 +140,14 @@ def mod_dc(args):
     netlist = environment("SIGNOFF_NETLIST")
     xin = args.xin if args.xin is not None else float(environment("SIGNOFF_XIN"))
     folder = os.path.join(args.dir, "transistors")
-    process = start_deck(modulator_deck(xin, header, netlist), folder, "mod_dc.sp")
+    os.makedirs(folder, exist_ok=True)
+    simulated = os.path.join(folder, "simulated.spice")
+    print(units.simulated_netlist(header, netlist, simulated))
+    process = start_deck(modulator_deck(xin, header, simulated), folder, "mod_dc.sp")
 
     # the block simulations run while the transistor run goes on
     try:
-        corner = block_data(COUNT_PARTS, os.path.join(args.dir, "blocks"), args.jobs)
+        corner = block_data(COUNT_PARTS, os.path.join(args.dir, "blocks"), args.jobs, drop=("xin",))
     finally:
         log = finish_deck(process, folder)
     time, rows = count.read_waveform(os.path.join(folder, "bits.txt"))

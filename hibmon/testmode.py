@@ -4,7 +4,7 @@ import re
 import subprocess
 import sys
 
-from hibmon import count
+from hibmon import count, units
 
 PERIOD = 976.6e-9
 CLOCKS = 256
@@ -197,9 +197,11 @@ def run_deck(deck, workdir, header, netlist, root):
     lines.insert(controls[0] + 1, "set num_threads=1")
     title = lines[0] if lines and lines[0].startswith("*") else "* test-mode deck"
     body = lines[1:] if lines and lines[0].startswith("*") else lines
-    text = [title, f'.include "{os.path.abspath(header)}"', f'.include "{os.path.abspath(netlist)}"', *body]
 
     os.makedirs(workdir, exist_ok=True)
+    simulated = os.path.join(workdir, "simulated.spice")
+    print(units.simulated_netlist(header, netlist, simulated))
+    text = [title, f'.include "{os.path.abspath(header)}"', f'.include "{os.path.abspath(simulated)}"', *body]
     for name in (RECORD, LOG):
         if os.path.exists(os.path.join(workdir, name)):
             os.remove(os.path.join(workdir, name))

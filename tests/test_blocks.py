@@ -255,3 +255,60 @@ def test_stepping_fallback_is_not_an_error():
     assert blocks.log_errors(text) == []
     unfinished = text.replace("True gmin stepping completed", "True gmin stepping stopped")
     assert len(blocks.log_errors(unfinished)) == 1
+
+
+# SHARED SIMULATIONS
+
+def shared_setup(monkeypatch, tmp_path, script):
+    monkeypatch.setattr(blocks, "DECKS", tmp_path)
+    (tmp_path / "t.sp").write_text("* t\n.include @HEADER@\n.end\n")
+    fake = tmp_path / "bin"
+    fake.mkdir()
+    (fake / "ngspice").write_text(f"#!/bin/sh\necho run >> {tmp_path}/calls\n{script}\n")
+    (fake / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake}:/usr/bin:/bin")
+    return blocks.Simulation("t", "t.sp", {"HEADER": "h.spice"}, figures=("x",))
+
+
+def corner_files(folder, header, netlist="* cells of one bench\nR1 a 0 1k\n"):
+    folder.mkdir()
+    (folder / "header.spice").write_text(header)
+    (folder / "cells.spice").write_text(netlist)
+    return blocks.Corner(folder / "header.spice", folder / "cells.spice", "tt_1v80_27", 1.8, 27)
+
+
+def test_shared_corner_ignores_comments_and_own_parameters(tmp_path):
+    first = corner_files(tmp_path / "a", "* tt_1v80_27 xin=0.5\n.param vdd=1.8\n.param xin=0.5\n")
+    second = corner_files(tmp_path / "b", "* tt_1v80_27\n.param vdd=1.8\n", "* cells of another\nR1 a 0 1k\n")
+    other = corner_files(tmp_path / "c", "* tt_1v80_27\n.param vdd=1.62\n")
+    shared = tmp_path / "shared"
+    folder = blocks.shared_corner(first, shared, ("xin",))
+    assert blocks.shared_corner(second, shared, ()) == folder
+    assert blocks.shared_corner(other, shared, ()) != folder
+    assert "xin" not in (folder / "header.spice").read_text()
+
+
+def test_shared_simulation_runs_once(monkeypatch, tmp_path):
+    simulation = shared_setup(monkeypatch, tmp_path, "echo 'x = 2'")
+    shared = tmp_path / "shared"
+    shared.mkdir()
+    outcomes = []
+    for bench in ("one", "two"):
+        (tmp_path / bench).mkdir()
+        outcomes.append(blocks.run_all([simulation], tmp_path / bench, 2, shared))
+    assert (tmp_path / "calls").read_text().count("run") == 1
+    assert [outcome["t"].figures["x"] for outcome in outcomes] == [2.0, 2.0]
+    assert "simulated in" in (tmp_path / "one" / "shared.txt").read_text()
+    assert "copied from" in (tmp_path / "two" / "shared.txt").read_text()
+    assert (tmp_path / "two" / "t.log").read_text() == "x = 2\n"
+
+
+def test_failed_shared_simulation_is_not_reused(monkeypatch, tmp_path):
+    simulation = shared_setup(monkeypatch, tmp_path, "echo 'Error: no convergence'")
+    shared = tmp_path / "shared"
+    shared.mkdir()
+    for bench in ("one", "two"):
+        (tmp_path / bench).mkdir()
+        with pytest.raises(blocks.SimulationError, match="no convergence"):
+            blocks.run_all([simulation], tmp_path / bench, 1, shared)
+    assert (tmp_path / "calls").read_text().count("run") == 2
