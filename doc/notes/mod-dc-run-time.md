@@ -151,7 +151,7 @@ The window is not robust. A 20-clock run at ff_1v62_85 showed steps of up to 1.5
 
 ## Result
 
-KLU with trtol = 2 is set in mod_dc's deck (`benches/modulator.inc`), and KLU alone in testmode_zero's (`benches/testmode.inc`), where ngspice holds trtol at 1 for the XSPICE devices. `[spice]` keeps trtol = 1 for every other bench, and comparator_decide is unchanged: no wrong decision, and delays of 1.123, 1.525, 0.913, 1.262 and 1.149 ns at tt_1v80_27, ss_1v62_m40, ff_1v98_85, ff_1v62_85 and fs_1v98_85.
+KLU with trtol = 2 is set in mod_dc's deck (`benches/modulator.inc`), and at first KLU alone in testmode_zero's (`benches/testmode.inc`), where ngspice lowers trtol to 1 for the XSPICE devices unless `xtrtol` is set (see below). `[spice]` keeps trtol = 1 for every other bench, and comparator_decide is unchanged: no wrong decision, and delays of 1.123, 1.525, 0.913, 1.262 and 1.149 ns at tt_1v80_27, ss_1v62_m40, ff_1v98_85, ff_1v62_85 and fs_1v98_85.
 
 - Identical bits hold for no change of the numerical path, a tighter reltol included (see why the bits move), so the levers were judged on the counts, the first eight bits and the latch's decisions. KLU alone kept every count and the first eight bits at all twelve runs of the table above.
 - trtol = 2 keeps the latch's decisions right with the decision's own time step: comparator_decide with KLU, trtol = 2 and a 50 ns step cap in place of its 0.05 ns made no wrong decision at the five corners, with 1 mV delays of 1.097, 1.528, 0.891, 1.231 and 1.133 ns.
@@ -172,7 +172,36 @@ KLU with trtol = 2 is set in mod_dc's deck (`benches/modulator.inc`), and KLU al
 | ff_1v62_85 | 0 | 429.7 | 128 | 352.5 | 129 |
 | ff_1v62_85 | -0.5 | 434.7 | 65 | 348.9 | 65 |
 
-- The aim of 240 s and the ceiling of 300 s are missed: with both levers a run takes 349 to 372 s on the loaded machine. Merging the parallel units with KLU gave 284.1 s at tt_1v80_27 (+0.5 Vref) with the bits kept there, but it needs the cells changed, and the drawn OTA's units come from its extraction. Below that, the step must stay fine only where the latch decides, and the window above shows how far that goes and where it fails.
+- The aim of 240 s and the ceiling of 300 s were still missed: with both levers a run took 349 to 372 s on the loaded machine.
+
+## Parallel units as one device
+
+The merged copy above kept its bits, and the units need not change in the cells to get it. Units whose terminals, model and every parameter are the same are exactly in parallel, so `hibmon/units.py` writes a copy of the netlist that signoff gives the bench, with each such group as one instance with m = N, and the transistor deck simulates that copy. The cells, their layout and their extraction stay as drawn. Of the 377 MOSFETs, 275 instances remain: the extracted ota falls from 97 to 25, ota2 from 30 to 8 and ibias from 23 to 15. Units with their drain and source swapped are left apart. With mismatch on (`make mc-zero`) every unit draws its own threshold, so the copy then keeps every unit.
+
+testmode_zero now runs its deck through `hibmon.testmode --run`, a command bench, so that it simulates the same copy. ngspice lowers trtol to 1 in a deck with XSPICE devices unless `xtrtol` is set, and its deck now sets `xtrtol = 2` with `.options trtol=2`, as mod_dc has.
+
+The model's block simulations of mod_dc at three inputs and of model_sndr were the same four times at each corner. They now run once for each corner in a folder beside the bench folders of the signoff run, named by a hash of each deck with its corner's header and netlist, and the other benches wait for them and copy the decks, logs and tables. The record of each bench lists which simulations it ran and which it copied (`blocks/shared.txt`).
+
+On the tree with these changes, five runs at a time (`signoff sim`, one run folder each):
+
+| Corner | Input (Vref) | Analysis time (s) | Ones | First eight bits | Model |
+| --- | --- | --- | --- | --- | --- |
+| tt_1v80_27 | +0.5 | 290.8 | 192 | 11101101 | 192 |
+| tt_1v80_27 | 0 | 294.1 | 128 | 11001100 | 129 |
+| tt_1v80_27 | -0.5 | 288.4 | 65 | 11000000 | 65 |
+| ss_1v62_m40 | +0.5 | 291.9 | 192 | 11101101 | 192 |
+| ss_1v62_m40 | 0 | 310.4 | 128 | 11001100 | 129 |
+| ss_1v62_m40 | -0.5 | 297.5 | 65 | 11000000 | 65 |
+| ff_1v98_85 | +0.5 | 280.6 | 192 | 11101101 | 192 |
+| ff_1v98_85 | 0 | 278.5 | 129 | 11001100 | 128 |
+| ff_1v98_85 | -0.5 | 266.0 | 65 | 11000000 | 65 |
+| ff_1v62_85 | +0.5 | 252.4 | 192 | 11101101 | 192 |
+| ff_1v62_85 | 0 | 265.8 | 129 | 11001100 | 129 |
+| ff_1v62_85 | -0.5 | 250.6 | 65 | 11000000 | 65 |
+
+testmode_zero, in the same batch, gave WORD 129 with 129 latched ones at tt_1v80_27, ss_1v62_m40 and ff_1v98_85, and 128 with 128 at ff_1v62_85 (129 before), in 345.0, 329.7, 301.5 and 282.7 s.
+
+Against the CI run of commit 047ef0f, one count moved by one (ff_1v62_85 at +0.5 Vref, 193 to 192) and the first eight bits are the same at all twelve runs. Two runs with only each other on the machine took 246.8 s (mod_dc at ss_1v62_m40 and 0 Vref, the slowest above) and 278.8 s (testmode_zero at tt_1v80_27). A run now meets the ceiling of 300 s alone, and the aim of 240 s is still missed by about 10 %.
 
 ## Runs
 
@@ -180,6 +209,6 @@ Every run up to the result was made with `signoff sim` on the worktree at commit
 
 Most runs were made four at a time on the shared eight-core machine. Repeats of the unchanged +0.5 Vref runs, two or three at a time, took 472.1, 490.5, 430.0 and 456.7 s at tt_1v80_27, ss_1v62_m40, ff_1v98_85 and ff_1v62_85 with the same points and bits, so the analysis times spread by up to 7 % with the load of the machine. The runs one at a time were made last, with a load average of 1.0 to 2.0 on the machine, and also kept their points and bits.
 
-The runs of the result's table were made with `signoff sim` on two copies of the tree of commit d9333dd, one with each setting, and the comparator_decide runs with trtol = 2 on a private copy of the bench in the second.
+The runs with the units merged were made with `signoff sim` on a copy of the tree of commit 386621e, five at a time and then two alone. The runs of the result's table were made with `signoff sim` on two copies of the tree of commit d9333dd, one with each setting, and the comparator_decide runs with trtol = 2 on a private copy of the bench in the second.
 
-In the CI run of commit 047ef0f, on eight cores shared with the rest of CI, the twelve mod_dc runs took 372 to 526 s and the four testmode_zero runs 482 to 530 s. testmode_zero keeps trtol = 1, because ngspice holds any deck with XSPICE devices at 1, so it gains from KLU alone. The whole of `.ci/run` took 167.2 CPU minutes, of which these 16 runs took 125.
+In the CI run of commit 047ef0f, on eight cores shared with the rest of CI, the twelve mod_dc runs took 372 to 526 s and the four testmode_zero runs 482 to 530 s. testmode_zero then kept trtol = 1, so it gained from KLU alone. The whole of `.ci/run` took 167.2 CPU minutes, of which these 16 runs took 125.
