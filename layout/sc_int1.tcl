@@ -15,14 +15,81 @@ set l_p 0.35
 # Pitches keep every unit's capm 1.34 um from the next unit's metal3 (capm.11).
 set pitch_x 14.2
 set pitch_y 12.8
-set mim_hx 6.445
-set mim_hy 5.715
+set array_rise 16.0     ;# n ring to the lowest array row, beside the widest top-plate switch
+
+# ARRAY WIRING (um from a unit's centre)
+set plate_inset 5.0     ;# straps start this far from the centre, inside the unit's plates
+set jumper_left 2.0     ;# top-plate jumpers run left of the centre, clear of the via4 stacks
+set jumper_right 0.5
+set link_half 0.3       ;# vg links sit in the middle of the row gap
+set bridge_overlap 0.1  ;# metal3 bridges reach onto both bottom plates
+set m3_jumper {4.95 6.4}
+set m3_jumper_inset 5.5
+set plate_via 5.19      ;# bottom-plate vias sit on the plate extension, 0.27 um clear of the capm edge (capm.8)
+set plate_via_rise 4.5
+set vg_offset 3.6       ;# vg and top stacks land on the switch columns of XMT2's and XMT1's sides
+set top_offset 7.6
+set cs_via_offset 4.6   ;# Cs top-plate via, left of column 3 and clear of its metal3 jumper
+set jog_drop 10.0       ;# metal5 jogs and metal3 drops run this far under the lowest row
+set m5_floor 2.0        ;# metal5 drops end here, over their via4 stacks
 
 # SWITCH ROWS
 set y_nring 0.0
 set y_pring -8.5
 set column_pitch 4.0
-set y_array [expr {16.0 + max($w_mt1, $w_mt2)}]
+set x_first_offset 1.6  ;# first switch column, right of column 2's centre
+set bus_top -1.2
+set bus_pitch 1.0
+set rail_overhang 1.5
+set bus_overhang 1.0
+set pin_inset 0.75
+
+# GENERATOR GEOMETRY
+# Distances from a ring's centre line, and from the gate edge, on the side without gate contacts.
+set plain_gap 0.475     ;# ring centre to diffusion
+set pad_size 0.42       ;# source and drain metal1 pad at the diffusion's ring side
+set gate_clear 0.03     ;# gate edge to the pad
+set tap_inset 0.2       ;# ring contacts stop short of the ring's corners
+set gate_gap {n 0.25 p 0.3}         ;# diffusion to the gate contact's metal1
+set stub_half {n 0.145 p 0.155}     ;# gate contact metal1, narrowed to fit the ring
+set stub_over 0.6       ;# gate contact metal1 runs past the ring to its pad
+set gate_pad_rise 0.7   ;# ring centre to the gate pin's via
+set gate_pad_half 0.25
+set gate_m1_half 0.2
+set gate_line_end 0.15
+set gate_pin_shift 0.22 ;# gate label beside its via
+
+# WIRES AND VIAS
+set mcon_half 0.085
+set m1_rail_half 0.185
+set m2_line_half 0.16
+set m2_pad_half 0.3
+set m3_bus_half 0.25
+set m4_half 0.25
+set m5_half 0.8
+set via1_size 0.26      ;# Magic's contacts include the metal enclosure
+set via2_size 0.28
+set via2_end 0.23       ;# the metal2 pad reaches 0.13 um past the cut on two opposite sides (via2.5)
+set via3_size 0.32
+set via4_size 1.18
+set sd_inner 0.155      ;# source and drain metal2 lines, from the column's centre
+set sd_outer 0.575
+set sd_via_reach 0.19   ;# line end past the pmos via
+set bus_reach 0.25
+set drop_pad {0.35 0.6 0.9}         ;# metal3 landing under each drop: half width, below and above
+set drop_via2 0.55
+set drop_via3 0.25
+set drop_m2_gap 0.35
+set drop_m4_gap 0.05
+set stack_m3 {0.6 0.35 1.25}        ;# vg and top stacks: half width, below and above the via1 row
+set stack_via3 0.85
+set stack_m4 {0.5 3.0}
+set stack_via4 2.4
+set bridge_reach 0.21
+set sd_reach 0.185      ;# source and drain metal2 past the via1 row
+set rail_tap 0.2
+set rail_start 0.3      ;# n rail starts past the dummy ring's vss drop
+set rail_pin_inset 0.3
 
 proc um {value} { return ${value}um }
 
@@ -36,10 +103,10 @@ proc square {layer x y size} {
     rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }
 
-# The metal2 pad reaches 0.13 um past the cut on two opposite sides (via2.5).
 proc via2_pad {x y} {
-    square via2 $x $y 0.28
-    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.23}] [expr {$x + 0.16}] [expr {$y + 0.23}]
+    global via2_size via2_end m2_line_half
+    square via2 $x $y $via2_size
+    rect metal2 [expr {$x - $m2_line_half}] [expr {$y - $via2_end}] [expr {$x + $m2_line_half}] [expr {$y + $via2_end}]
 }
 
 proc pin {name layer x y} {
@@ -51,7 +118,28 @@ proc pin {name layer x y} {
 proc col_x {i} { return [expr {$::pitch_x * $i}] }
 proc row_y {j} { return [expr {$::y_array + $::pitch_y * $j}] }
 
+proc to_um {values} {
+    set scale [cif scale out]
+    lmap value $values { expr {round($value * $scale * 1e4) / 1e4} }
+}
+
+# A failed run leaves no GDS behind.
+file delete -force build/gds/sc_int1.gds
+
+set y_array [expr {$array_rise + max($w_mt1, $w_mt2)}]
+
 cellname rename (UNNAMED) sc_int1
+
+# Each unit is placed by its lower left corner, so its half extents come from a probe unit.
+load mim_probe -force
+box 0 0 0 0
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 probe w $mim_unit l $mim_unit nx 1 ny 1
+select cell probe
+lassign [to_um [select bbox]] probe_x1 probe_y1 probe_x2 probe_y2
+set mim_hx [expr {($probe_x2 - $probe_x1) / 2.0}]
+set mim_hy [expr {($probe_y2 - $probe_y1) / 2.0}]
+select clear
+
 load sc_int1
 snap internal
 drc off
@@ -67,6 +155,7 @@ set role(6) ci
 set dummy_count 0
 set ci_count 0
 set cs_count 0
+set units {}
 for {set j 0} {$j < 4} {incr j} {
     for {set i 0} {$i < 8} {incr i} {
         if {$i == 0 || $i == 7 || $j == 0 || $j == 3} {
@@ -82,6 +171,7 @@ for {set j 0} {$j < 4} {incr j} {
             [um [expr {$x - $mim_hx}]] [um [expr {$y - $mim_hy}]]
         magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name \
             w $mim_unit l $mim_unit nx 1 ny 1
+        lappend units $name
     }
 }
 
@@ -101,84 +191,89 @@ rect metal4 [expr {$x7 - $mim_hx}] [expr {$y0 - $mim_hy}] [expr {$x7 + $mim_hx}]
 # top plates, column jumpers between rows 1 and 2
 for {set i 1} {$i <= 6} {incr i} {
     set x [col_x $i]
-    rect metal4 [expr {$x - 2.0}] [expr {$y1 + 5.0}] [expr {$x - 0.5}] [expr {$y2 - 5.0}]
+    rect metal4 [expr {$x - $jumper_left}] [expr {$y1 + $plate_inset}] [expr {$x - $jumper_right}] [expr {$y2 - $plate_inset}]
 }
 
 # vg plates, links through the row gap
+set y_link [expr {$y1 + $pitch_y / 2.0}]
 foreach {a b} {1 2 5 6} {
-    rect metal4 [expr {[col_x $a] - 2.0}] [expr {$y1 + 6.1}] [expr {[col_x $b] - 0.5}] [expr {$y1 + 6.7}]
+    rect metal4 [expr {[col_x $a] - $jumper_left}] [expr {$y_link - $link_half}] \
+        [expr {[col_x $b] - $jumper_right}] [expr {$y_link + $link_half}]
 }
 
 # vg plates, column 2 to 5 over the upper dummy row
 foreach i {2 5} {
     set x [col_x $i]
-    square via4 $x $y2 1.18
-    rect metal5 [expr {$x - 0.8}] [expr {$y2 - 0.8}] [expr {$x + 0.8}] [expr {$y3 + 0.8}]
+    square via4 $x $y2 $via4_size
+    rect metal5 [expr {$x - $m5_half}] [expr {$y2 - $m5_half}] [expr {$x + $m5_half}] [expr {$y3 + $m5_half}]
 }
-rect metal5 [expr {[col_x 2] - 0.8}] [expr {$y3 - 0.8}] [expr {[col_x 5] + 0.8}] [expr {$y3 + 0.8}]
+rect metal5 [expr {[col_x 2] - $m5_half}] [expr {$y3 - $m5_half}] [expr {[col_x 5] + $m5_half}] [expr {$y3 + $m5_half}]
 
 # vg down to the switches
-set x_vg [expr {[col_x 2] + 3.6}]
-set y_jog [expr {$y0 - 10.0}]
-square via4 [col_x 2] $y1 1.18
-rect metal5 [expr {[col_x 2] - 0.8}] [expr {$y_jog - 0.8}] [expr {[col_x 2] + 0.8}] [expr {$y1 + 0.8}]
-rect metal5 [expr {[col_x 2] - 0.8}] [expr {$y_jog - 0.8}] [expr {$x_vg + 0.8}] [expr {$y_jog + 0.8}]
-rect metal5 [expr {$x_vg - 0.8}] 2.0 [expr {$x_vg + 0.8}] [expr {$y_jog + 0.8}]
+set x_vg [expr {[col_x 2] + $vg_offset}]
+set y_jog [expr {$y0 - $jog_drop}]
+square via4 [col_x 2] $y1 $via4_size
+rect metal5 [expr {[col_x 2] - $m5_half}] [expr {$y_jog - $m5_half}] [expr {[col_x 2] + $m5_half}] [expr {$y1 + $m5_half}]
+rect metal5 [expr {[col_x 2] - $m5_half}] [expr {$y_jog - $m5_half}] [expr {$x_vg + $m5_half}] [expr {$y_jog + $m5_half}]
+rect metal5 [expr {$x_vg - $m5_half}] $m5_floor [expr {$x_vg + $m5_half}] [expr {$y_jog + $m5_half}]
 
 # top plates of Cs, joined over the lower dummy row
-set x_cs_via [expr {[col_x 3] - 4.6}]
-square via4 $x_cs_via $y1 1.18
-square via4 [col_x 4] $y1 1.18
-rect metal5 [expr {[col_x 4] - 0.8}] [expr {$y0 - 0.8}] [expr {[col_x 4] + 0.8}] [expr {$y1 + 0.8}]
-rect metal5 [expr {$x_cs_via - 0.8}] [expr {$y0 - 0.8}] [expr {[col_x 4] + 0.8}] [expr {$y0 + 0.8}]
+set x_cs_via [expr {[col_x 3] - $cs_via_offset}]
+square via4 $x_cs_via $y1 $via4_size
+square via4 [col_x 4] $y1 $via4_size
+rect metal5 [expr {[col_x 4] - $m5_half}] [expr {$y0 - $m5_half}] [expr {[col_x 4] + $m5_half}] [expr {$y1 + $m5_half}]
+rect metal5 [expr {$x_cs_via - $m5_half}] [expr {$y0 - $m5_half}] [expr {[col_x 4] + $m5_half}] [expr {$y0 + $m5_half}]
 
 # top down to the switches, clear of the p1 and p2 gate pins
-set x_top [expr {[col_x 2] + 7.6}]
-rect metal5 [expr {$x_cs_via - 0.8}] [expr {$y_jog - 0.8}] [expr {$x_cs_via + 0.8}] [expr {$y1 + 0.8}]
-rect metal5 [expr {$x_top - 0.8}] [expr {$y_jog - 0.8}] [expr {$x_cs_via + 0.8}] [expr {$y_jog + 0.8}]
-rect metal5 [expr {$x_top - 0.8}] 2.0 [expr {$x_top + 0.8}] [expr {$y_jog + 0.8}]
+set x_top [expr {[col_x 2] + $top_offset}]
+rect metal5 [expr {$x_cs_via - $m5_half}] [expr {$y_jog - $m5_half}] [expr {$x_cs_via + $m5_half}] [expr {$y1 + $m5_half}]
+rect metal5 [expr {$x_top - $m5_half}] [expr {$y_jog - $m5_half}] [expr {$x_cs_via + $m5_half}] [expr {$y_jog + $m5_half}]
+rect metal5 [expr {$x_top - $m5_half}] $m5_floor [expr {$x_top + $m5_half}] [expr {$y_jog + $m5_half}]
 
 # bottom plates, metal3 bridges and jumpers
 foreach {a b j} {1 2 1  1 2 2  5 6 1  5 6 2  3 4 2} {
     set yj [row_y $j]
-    rect metal3 [expr {[col_x $a] + $mim_hx - 0.1}] [expr {$yj - 5.0}] \
-        [expr {[col_x $b] - $mim_hx + 0.1}] [expr {$yj + 5.0}]
+    rect metal3 [expr {[col_x $a] + $mim_hx - $bridge_overlap}] [expr {$yj - $plate_inset}] \
+        [expr {[col_x $b] - $mim_hx + $bridge_overlap}] [expr {$yj + $plate_inset}]
 }
+lassign $m3_jumper jumper_x1 jumper_x2
 foreach i {1 2 3 5 6} {
     set x [col_x $i]
-    rect metal3 [expr {$x + 4.95}] [expr {$y1 + 5.5}] [expr {$x + 6.4}] [expr {$y2 - 5.5}]
+    rect metal3 [expr {$x + $jumper_x1}] [expr {$y1 + $m3_jumper_inset}] [expr {$x + $jumper_x2}] [expr {$y2 - $m3_jumper_inset}]
 }
 
 # out, column 2 to 5 under the upper row
-# Bottom-plate vias sit on the plate extension, 0.27 um clear of the capm edge (capm.8).
-set plate_via 5.19
+set y_out [expr {$y2 + $plate_via_rise}]
 foreach i {2 5} {
-    via2_pad [expr {[col_x $i] + $plate_via}] [expr {$y2 + 4.5}]
+    via2_pad [expr {[col_x $i] + $plate_via}] $y_out
 }
-rect metal2 [expr {[col_x 2] + $plate_via - 0.16}] [expr {$y2 + 4.34}] \
-    [expr {[col_x 5] + $plate_via + 0.16}] [expr {$y2 + 4.66}]
+rect metal2 [expr {[col_x 2] + $plate_via - $m2_line_half}] [expr {$y_out - $m2_line_half}] \
+    [expr {[col_x 5] + $plate_via + $m2_line_half}] [expr {$y_out + $m2_line_half}]
 
 # out, b123 and b4 down under the lower dummy row, then to metal4
-set y_drop [expr {$y0 - 10.0}]
+set y_drop [expr {$y0 - $jog_drop}]
+set y_plate_low [expr {$y1 - $plate_via_rise}]
+lassign $drop_pad drop_half drop_below drop_above
 foreach i {2 3 4} {
     set x [expr {[col_x $i] + $plate_via}]
     set drop($i) $x
-    via2_pad $x [expr {$y1 - 4.5}]
-    rect metal2 [expr {$x - 0.16}] [expr {$y_drop + 0.35}] [expr {$x + 0.16}] [expr {$y1 - 4.34}]
-    rect metal3 [expr {$x - 0.35}] [expr {$y_drop - 0.6}] [expr {$x + 0.35}] [expr {$y_drop + 0.9}]
-    via2_pad $x [expr {$y_drop + 0.55}]
-    square via3 $x [expr {$y_drop - 0.25}] 0.32
+    via2_pad $x $y_plate_low
+    rect metal2 [expr {$x - $m2_line_half}] [expr {$y_drop + $drop_m2_gap}] [expr {$x + $m2_line_half}] [expr {$y_plate_low + $m2_line_half}]
+    rect metal3 [expr {$x - $drop_half}] [expr {$y_drop - $drop_below}] [expr {$x + $drop_half}] [expr {$y_drop + $drop_above}]
+    via2_pad $x [expr {$y_drop + $drop_via2}]
+    square via3 $x [expr {$y_drop - $drop_via3}] $via3_size
 }
 
 # dummy ring to vss
 set x_vss [expr {[col_x 1] + $plate_via}]
-via2_pad $x_vss [expr {$y0 - 4.5}]
-rect metal2 [expr {$x_vss - 0.16}] [expr {$y_nring - 0.2}] [expr {$x_vss + 0.16}] [expr {$y0 - 4.34}]
-square via1 $x_vss $y_nring 0.26
+set y_vss_via [expr {$y0 - $plate_via_rise}]
+via2_pad $x_vss $y_vss_via
+rect metal2 [expr {$x_vss - $m2_line_half}] [expr {$y_nring - $rail_tap}] [expr {$x_vss + $m2_line_half}] [expr {$y_vss_via + $m2_line_half}]
+square via1 $x_vss $y_nring $via1_size
 
 # SWITCHES
 # Columns from the left: reset, XMT2, XMT1, then the input, vcm, vrefp and vrefn pairs with the b4 half beside the b123 half.
-set x_first [expr {[col_x 2] + 1.6}]
+set x_first [expr {[col_x 2] + $x_first_offset}]
 set columns {
     rst   {wn $w_nrst  wp 0        left out  right vg    gn rst       gp {}}
     mt2   {wn $w_mt2   wp 0        left vg   right top   gn p2        gp {}}
@@ -193,20 +288,20 @@ set columns {
     rn4   {wn $w_n4    wp $w_p4    left b4   right vrefn gn en_rn4    gp enb_rn4}
 }
 
+# The generator's fixed bounding box runs along the guard ring's centre line.
 proc place_mos {gen name x y_ring_edge edge args} {
     box 0um 0um 0um 0um
     magic::gencell sky130::$gen $name {*}$args
-    set fixed [cellname list property [instance list celldef $name] FIXED_BBOX]
-    set fx [expr {[lindex $fixed 2] * 0.005}]
-    set fy [expr {[lindex $fixed 3] * 0.005}]
+    lassign [to_um [cellname list property [instance list celldef $name] FIXED_BBOX]] - - fx fy
     if {$edge eq "bottom"} {
         set y [expr {$y_ring_edge + $fy}]
     } else {
         set y [expr {$y_ring_edge - $fy}]
     }
     select cell $name
-    set dx [expr {round(($x - $fx) / 0.005)}]
-    set dy [expr {round(($y - $fy) / 0.005)}]
+    set grid [cif scale out]
+    set dx [expr {round(($x - $fx) / $grid)}]
+    set dy [expr {round(($y - $fy) / $grid)}]
     if {$dx >= 0} { move e $dx } else { move w [expr {-$dx}] }
     if {$dy >= 0} { move n $dy } else { move s [expr {-$dy}] }
     select clear
@@ -214,16 +309,14 @@ proc place_mos {gen name x y_ring_edge edge args} {
 }
 
 # bus rows between the wells
-set bus_y(b123) -1.2
-set bus_y(b4) -2.2
-set bus_y(out) -3.2
-set bus_y(vin) -4.2
-set bus_y(vcm) -5.2
-set bus_y(vrefp) -6.2
-set bus_y(vrefn) -7.2
+set i 0
+foreach net {b123 b4 out vin vcm vrefp vrefn} {
+    set bus_y($net) [expr {$bus_top - $bus_pitch * $i}]
+    incr i
+}
 
-set y_nvia [expr {$y_nring + 0.685}]
-set y_pvia [expr {$y_pring - 0.685}]
+set y_nvia [expr {$y_nring + $plain_gap + $pad_size / 2.0}]
+set y_pvia [expr {$y_pring - $plain_gap - $pad_size / 2.0}]
 set k 0
 foreach {tag spec} $columns {
     set spec [subst $spec]
@@ -238,18 +331,20 @@ foreach {tag spec} $columns {
         w $wn l $ln nf 1 guard 1 topc 1 botc 0] fx fy
     set top_ring [expr {$y_nring + 2 * $fy}]
     foreach s {-1 1} {
-        set inner [expr {$ln / 2.0 + 0.03}]
-        rect metal1 [expr {$x + $s * $inner}] [expr {$y_nring + 0.475}] \
-            [expr {$x + $s * ($inner + 0.42)}] [expr {$y_nring + 0.895}]
-        square via1 [expr {$x + $s * ($inner + 0.21)}] $y_nvia 0.26
+        set inner [expr {$ln / 2.0 + $gate_clear}]
+        rect metal1 [expr {$x + $s * $inner}] [expr {$y_nring + $plain_gap}] \
+            [expr {$x + $s * ($inner + $pad_size)}] [expr {$y_nring + $plain_gap + $pad_size}]
+        square via1 [expr {$x + $s * ($inner + $pad_size / 2.0)}] $y_nvia $via1_size
     }
-    rect mcon [expr {$x - $fx + 0.2}] [expr {$y_nring - 0.085}] [expr {$x + $fx - 0.2}] [expr {$y_nring + 0.085}]
-    set gate_top [expr {$y_nring + 0.475 + $wn + 0.25}]
-    rect metal1 [expr {$x - 0.145}] $gate_top [expr {$x + 0.145}] [expr {$top_ring + 0.6}]
-    rect metal1 [expr {$x - 0.2}] [expr {$top_ring + 0.45}] [expr {$x + 0.2}] [expr {$top_ring + 0.95}]
-    square via1 $x [expr {$top_ring + 0.7}] 0.26
-    rect metal2 [expr {$x - 0.3}] [expr {$top_ring + 0.45}] [expr {$x + 0.3}] [expr {$top_ring + 0.95}]
-    set gate_n($tag) [list $x [expr {$top_ring + 0.7}]]
+    rect mcon [expr {$x - $fx + $tap_inset}] [expr {$y_nring - $mcon_half}] [expr {$x + $fx - $tap_inset}] [expr {$y_nring + $mcon_half}]
+    set gate_top [expr {$y_nring + $plain_gap + $wn + [dict get $gate_gap n]}]
+    set stub [dict get $stub_half n]
+    set y_gate [expr {$top_ring + $gate_pad_rise}]
+    rect metal1 [expr {$x - $stub}] $gate_top [expr {$x + $stub}] [expr {$top_ring + $stub_over}]
+    rect metal1 [expr {$x - $gate_m1_half}] [expr {$y_gate - $gate_pad_half}] [expr {$x + $gate_m1_half}] [expr {$y_gate + $gate_pad_half}]
+    square via1 $x $y_gate $via1_size
+    rect metal2 [expr {$x - $m2_pad_half}] [expr {$y_gate - $gate_pad_half}] [expr {$x + $m2_pad_half}] [expr {$y_gate + $gate_pad_half}]
+    set gate_n($tag) [list $x $y_gate]
 
     # pmos half, gate contact at the bottom
     if {$wp > 0} {
@@ -257,36 +352,38 @@ foreach {tag spec} $columns {
             w $wp l $l_p nf 1 guard 1 topc 0 botc 1] fxp fyp
         set bottom_ring [expr {$y_pring - 2 * $fyp}]
         foreach s {-1 1} {
-            set inner [expr {$l_p / 2.0 + 0.03}]
-            rect metal1 [expr {$x + $s * $inner}] [expr {$y_pring - 0.895}] \
-                [expr {$x + $s * ($inner + 0.42)}] [expr {$y_pring - 0.475}]
-            square via1 [expr {$x + $s * ($inner + 0.21)}] $y_pvia 0.26
+            set inner [expr {$l_p / 2.0 + $gate_clear}]
+            rect metal1 [expr {$x + $s * $inner}] [expr {$y_pring - $plain_gap - $pad_size}] \
+                [expr {$x + $s * ($inner + $pad_size)}] [expr {$y_pring - $plain_gap}]
+            square via1 [expr {$x + $s * ($inner + $pad_size / 2.0)}] $y_pvia $via1_size
         }
-        rect mcon [expr {$x - $fxp + 0.2}] [expr {$y_pring - 0.085}] [expr {$x + $fxp - 0.2}] [expr {$y_pring + 0.085}]
-        set gate_bottom [expr {$y_pring - 0.475 - $wp - 0.3}]
-        rect metal1 [expr {$x - 0.155}] [expr {$bottom_ring - 0.6}] [expr {$x + 0.155}] $gate_bottom
-        rect metal1 [expr {$x - 0.2}] [expr {$bottom_ring - 0.95}] [expr {$x + 0.2}] [expr {$bottom_ring - 0.45}]
-        square via1 $x [expr {$bottom_ring - 0.7}] 0.26
-        rect metal2 [expr {$x - 0.3}] [expr {$bottom_ring - 0.95}] [expr {$x + 0.3}] [expr {$bottom_ring - 0.45}]
-        set gate_p($tag) [list $x [expr {$bottom_ring - 0.7}]]
+        rect mcon [expr {$x - $fxp + $tap_inset}] [expr {$y_pring - $mcon_half}] [expr {$x + $fxp - $tap_inset}] [expr {$y_pring + $mcon_half}]
+        set gate_bottom [expr {$y_pring - $plain_gap - $wp - [dict get $gate_gap p]}]
+        set stub [dict get $stub_half p]
+        set y_gate [expr {$bottom_ring - $gate_pad_rise}]
+        rect metal1 [expr {$x - $stub}] [expr {$bottom_ring - $stub_over}] [expr {$x + $stub}] $gate_bottom
+        rect metal1 [expr {$x - $gate_m1_half}] [expr {$y_gate - $gate_pad_half}] [expr {$x + $gate_m1_half}] [expr {$y_gate + $gate_pad_half}]
+        square via1 $x $y_gate $via1_size
+        rect metal2 [expr {$x - $m2_pad_half}] [expr {$y_gate - $gate_pad_half}] [expr {$x + $m2_pad_half}] [expr {$y_gate + $gate_pad_half}]
+        set gate_p($tag) [list $x $y_gate]
     }
 
     # source and drain lines, to the pmos half and the buses
     foreach side {left right} s {-1 1} {
         set net [dict get $spec $side]
-        set x1 [expr {$x + $s * 0.155}]
-        set x2 [expr {$x + $s * 0.575}]
+        set x1 [expr {$x + $s * $sd_inner}]
+        set x2 [expr {$x + $s * $sd_outer}]
         set xm [expr {($x1 + $x2) / 2.0}]
         if {$wp > 0} {
-            set ylow [expr {$y_pvia - 0.19}]
+            set ylow [expr {$y_pvia - $sd_via_reach}]
         } elseif {[info exists bus_y($net)]} {
-            set ylow [expr {$bus_y($net) - 0.25}]
+            set ylow [expr {$bus_y($net) - $bus_reach}]
         } else {
-            set ylow [expr {$y_nvia - 0.185}]
+            set ylow [expr {$y_nvia - $sd_reach}]
         }
-        rect metal2 [expr {min($x1, $x2)}] $ylow [expr {max($x1, $x2)}] [expr {$y_nvia + 0.185}]
+        rect metal2 [expr {min($x1, $x2)}] $ylow [expr {max($x1, $x2)}] [expr {$y_nvia + $sd_reach}]
         if {[info exists bus_y($net)]} {
-            square via2 $xm $bus_y($net) 0.28
+            square via2 $xm $bus_y($net) $via2_size
         }
         set sd($tag,$side) $xm
     }
@@ -294,29 +391,31 @@ foreach {tag spec} $columns {
 
 # vss and vdd rails over the guard rings
 set x_last [expr {$x_first + $column_pitch * ($k - 1)}]
-rect metal1 [expr {$x_vss - 0.3}] [expr {$y_nring - 0.185}] [expr {$x_last + 1.5}] [expr {$y_nring + 0.185}]
-rect metal1 [expr {$x_first - 1.5}] [expr {$y_pring - 0.185}] [expr {$x_last + 1.5}] [expr {$y_pring + 0.185}]
+rect metal1 [expr {$x_vss - $rail_start}] [expr {$y_nring - $m1_rail_half}] [expr {$x_last + $rail_overhang}] [expr {$y_nring + $m1_rail_half}]
+rect metal1 [expr {$x_first - $rail_overhang}] [expr {$y_pring - $m1_rail_half}] [expr {$x_last + $rail_overhang}] [expr {$y_pring + $m1_rail_half}]
 
 # buses
 foreach net [array names bus_y] {
-    rect metal3 [expr {$x_first - 1.0}] [expr {$bus_y($net) - 0.25}] [expr {$x_last + 1.0}] [expr {$bus_y($net) + 0.25}]
+    rect metal3 [expr {$x_first - $bus_overhang}] [expr {$bus_y($net) - $m3_bus_half}] [expr {$x_last + $bus_overhang}] [expr {$bus_y($net) + $m3_bus_half}]
 }
 
 # array drops onto their buses
 foreach {i net} {2 out 3 b123 4 b4} {
     set x $drop($i)
-    rect metal4 [expr {$x - 0.25}] [expr {$bus_y($net) - 0.25}] [expr {$x + 0.25}] [expr {$y_drop - 0.05}]
-    square via3 $x $bus_y($net) 0.32
+    rect metal4 [expr {$x - $m4_half}] [expr {$bus_y($net) - $m4_half}] [expr {$x + $m4_half}] [expr {$y_drop - $drop_m4_gap}]
+    square via3 $x $bus_y($net) $via3_size
 }
 
 # vg and top bridges with their stacks from metal5
+lassign $stack_m3 stack_half stack_below stack_above
+lassign $stack_m4 stack_m4_low stack_m4_high
 foreach {net a b xs} [list vg rst mt2 $x_vg top mt2 mt1 $x_top] {
-    rect metal2 [expr {$sd($a,right) - 0.21}] [expr {$y_nvia - 0.185}] [expr {$sd($b,left) + 0.21}] [expr {$y_nvia + 0.185}]
-    square via2 $xs $y_nvia 0.28
-    rect metal3 [expr {$xs - 0.6}] [expr {$y_nvia - 0.35}] [expr {$xs + 0.6}] [expr {$y_nvia + 1.25}]
-    square via3 $xs [expr {$y_nvia + 0.85}] 0.32
-    rect metal4 [expr {$xs - 0.6}] [expr {$y_nvia + 0.5}] [expr {$xs + 0.6}] [expr {$y_nvia + 3.0}]
-    square via4 $xs [expr {$y_nvia + 2.4}] 1.18
+    rect metal2 [expr {$sd($a,right) - $bridge_reach}] [expr {$y_nvia - $sd_reach}] [expr {$sd($b,left) + $bridge_reach}] [expr {$y_nvia + $sd_reach}]
+    square via2 $xs $y_nvia $via2_size
+    rect metal3 [expr {$xs - $stack_half}] [expr {$y_nvia - $stack_below}] [expr {$xs + $stack_half}] [expr {$y_nvia + $stack_above}]
+    square via3 $xs [expr {$y_nvia + $stack_via3}] $via3_size
+    rect metal4 [expr {$xs - $stack_half}] [expr {$y_nvia + $stack_m4_low}] [expr {$xs + $stack_half}] [expr {$y_nvia + $stack_m4_high}]
+    square via4 $xs [expr {$y_nvia + $stack_via4}] $via4_size
 }
 
 # shared input gates
@@ -324,13 +423,13 @@ foreach {a b} {in123 in4} {
     lassign $gate_n($a) xa ya
     lassign $gate_n($b) xb yb
     set yl [expr {max($ya, $yb)}]
-    rect metal2 [expr {$xa - 0.15}] [expr {$yl - 0.25}] [expr {$xb + 0.15}] [expr {$yl + 0.25}]
-    rect metal2 [expr {$xb - 0.3}] [expr {min($ya, $yb)}] [expr {$xb + 0.3}] $yl
+    rect metal2 [expr {$xa - $gate_line_end}] [expr {$yl - $gate_pad_half}] [expr {$xb + $gate_line_end}] [expr {$yl + $gate_pad_half}]
+    rect metal2 [expr {$xb - $m2_pad_half}] [expr {min($ya, $yb)}] [expr {$xb + $m2_pad_half}] $yl
     lassign $gate_p($a) xa ya
     lassign $gate_p($b) xb yb
     set yl [expr {min($ya, $yb)}]
-    rect metal2 [expr {$xa - 0.15}] [expr {$yl - 0.25}] [expr {$xb + 0.15}] [expr {$yl + 0.25}]
-    rect metal2 [expr {$xb - 0.3}] $yl [expr {$xb + 0.3}] [expr {max($ya, $yb)}]
+    rect metal2 [expr {$xa - $gate_line_end}] [expr {$yl - $gate_pad_half}] [expr {$xb + $gate_line_end}] [expr {$yl + $gate_pad_half}]
+    rect metal2 [expr {$xb - $m2_pad_half}] $yl [expr {$xb + $m2_pad_half}] [expr {max($ya, $yb)}]
 }
 
 # PORTS
@@ -338,18 +437,52 @@ foreach {tag spec} $columns {
     set spec [subst $spec]
     if {$tag eq "in4"} continue
     lassign $gate_n($tag) x y
-    pin [dict get $spec gn] metal2 [expr {$x + 0.22}] $y
+    pin [dict get $spec gn] metal2 [expr {$x + $gate_pin_shift}] $y
     if {[info exists gate_p($tag)]} {
         lassign $gate_p($tag) x y
-        pin [dict get $spec gp] metal2 [expr {$x + 0.22}] $y
+        pin [dict get $spec gp] metal2 [expr {$x + $gate_pin_shift}] $y
     }
 }
 foreach net {vin vcm vrefp vrefn out} {
-    pin $net metal3 [expr {$x_first - 0.75}] $bus_y($net)
+    pin $net metal3 [expr {$x_first - $pin_inset}] $bus_y($net)
 }
-pin vg metal5 $x_vg 10.0
-pin vss metal1 [expr {$x_last + 1.2}] $y_nring
-pin vdd metal1 [expr {$x_last + 1.2}] $y_pring
+pin vg metal5 $x_vg [expr {($m5_floor + $y_jog) / 2.0}]
+pin vss metal1 [expr {$x_last + $rail_overhang - $rail_pin_inset}] $y_nring
+pin vdd metal1 [expr {$x_last + $rail_overhang - $rail_pin_inset}] $y_pring
+
+# MATCHING
+# The Cs quarters and the Ci units must share one centroid, taken from the placed units' boxes.
+set tolerance 0.001
+proc unit_centroid {prefix} {
+    global units
+    set sum_x 0.0
+    set sum_y 0.0
+    set count 0
+    foreach name $units {
+        if {![regexp "^${prefix}\\d+\$" $name]} { continue }
+        select cell $name
+        lassign [to_um [select bbox]] x1 y1 x2 y2
+        set sum_x [expr {$sum_x + ($x1 + $x2) / 2.0}]
+        set sum_y [expr {$sum_y + ($y1 + $y2) / 2.0}]
+        incr count
+    }
+    select clear
+    if {$count == 0} {
+        puts "MATCHING FAILED: sc_int1 has no unit named $prefix"
+        exit 1
+    }
+    list [expr {$sum_x / $count}] [expr {$sum_y / $count}]
+}
+
+lassign [unit_centroid cs] cs_x cs_y
+lassign [unit_centroid ci] ci_x ci_y
+set offset [expr {hypot($cs_x - $ci_x, $cs_y - $ci_y)}]
+if {$offset > $tolerance} {
+    puts [format "MATCHING FAILED: sc_int1 Cs and Ci centroids differ by %.3f um, Cs at (%.3f, %.3f), Ci at (%.3f, %.3f)" \
+        $offset $cs_x $cs_y $ci_x $ci_y]
+    exit 1
+}
+puts [format "matching: sc_int1 Cs and Ci centroids at (%.3f, %.3f)" $cs_x $cs_y]
 
 # OUTPUT
 select top cell
