@@ -12,19 +12,52 @@ set size {
 }
 dict with size {}
 
+# A failed run leaves no GDS behind.
+file delete -force build/gds/ota.gds
+
 set nfet sky130::sky130_fd_pr__nfet_01v8_lvt
 set pfet sky130::sky130_fd_pr__pfet_01v8_lvt
 
-# Generator offsets with the gate contacts on top, per device type:
-# diffusion centre shift, diffusion to gate bar, diffusion to top and bottom ring centre.
-set geometry {
-    nfet {shift -0.155 bar 0.16  ring_top 0.785 ring_bottom 0.475}
-    pfet {shift -0.18  bar 0.205 ring_top 0.835 ring_bottom 0.475}
-}
+# GENERATOR GEOMETRY (um)
+# The generator puts the guard ring's centre line on the cell's fixed bounding box. With gate
+# contacts on top only, the diffusion sits nearer the bottom ring, so these two gaps are needed.
+set plain_gap 0.475                 ;# diffusion to ring centre, side without gate contacts
+set bar_gap {nfet 0.16 pfet 0.205}  ;# diffusion to gate contact bar
+set finger_space 0.29               ;# poly to poly across a contacted strip
+set rz_head 1.0                     ;# resistor body end to its contact centre
+set mim_side_max 30.0               ;# largest MIM side the generator takes by default
+
+# WIRES, VIAS AND CLEARANCES (um)
+set m1_half 0.115       ;# generator's strips and gate bar are 0.23 wide
+set m2_half 0.15
+set trunk_half 0.3
+set pin_half 0.1
+set via1_size 0.26      ;# Magic's contacts include the metal enclosure
+set via1_end 0.03       ;# both metals reach 0.085 um past the cut at a line's end
+set via2_size 0.28
+set via2_m2 0.38
+set via2_m3 0.5
+set via3_size 0.32
+set via3_m4 0.5
+set bus_pitch 0.7
+set rail_reach 0.2      ;# rail strip into the diffusion's contact
+set tie_reach 0.3       ;# dummy gate tie down its strip
+set row_gap 1.2
+set well_gap 1.0        ;# extra room where the pfet rows and their nwell start
+set ring_margin 0.4     ;# ring centre line to the row's edge
+set trunk_clear 1.13    ;# ring centre line to the nearest trunk
+set trunk_pitch 1.4
+set rz_pad {0.2 0.3}    ;# half sizes of the metal1 pad on each resistor contact
+set cc_clear 1.5        ;# out trunk to the capacitor cell
+set cc_rise 2.0         ;# resistor's top contact to the capacitor cell
+set strap_half 0.25     ;# metal4 from the resistor to the top plate
+set out_strap_half 1.0  ;# metal3 from the out trunk to the bottom plate
+set plate_reach 1.0     ;# straps run this far onto each plate
 
 # HELPERS
+set grid 0.005
 proc snap_um {value} {
-    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
+    return [format %.3f [expr {round($value / $::grid) * $::grid}]]
 }
 
 proc rect {layer x1 y1 x2 y2} {
@@ -40,17 +73,26 @@ proc square {layer x y size} {
 
 # The lower metal runs vertical or horizontal through the via, the upper one horizontal.
 proc via1 {x y {run v}} {
-    set along [expr {$run eq "v" ? 0.16 : 0.13}]
-    set across [expr {$run eq "v" ? 0.13 : 0.16}]
+    global via1_size via1_end
+    set half [expr {$via1_size / 2.0}]
+    set long [expr {$half + $via1_end}]
+    set along [expr {$run eq "v" ? $long : $half}]
+    set across [expr {$run eq "v" ? $half : $long}]
     rect metal1 [expr {$x - $across}] [expr {$y - $along}] [expr {$x + $across}] [expr {$y + $along}]
-    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    square via1 $x $y 0.26
+    rect metal2 [expr {$x - $long}] [expr {$y - $half}] [expr {$x + $long}] [expr {$y + $half}]
+    square via1 $x $y $via1_size
 }
-proc via2 {x y} { square metal2 $x $y 0.38; square metal3 $x $y 0.5; square via2 $x $y 0.28 }
+proc via2 {x y} {
+    global via2_size via2_m2 via2_m3
+    square metal2 $x $y $via2_m2
+    square metal3 $x $y $via2_m3
+    square via2 $x $y $via2_size
+}
 
-# Each device is generated in its own scratch cell and then placed with its origin at (x, y).
+# Each device is generated in its own scratch cell, read for its fixed bounding box, then placed
+# with its origin at (x, y).
 set scratch 0
-proc device {generator x y args} {
+proc generate {generator args} {
     global scratch
     incr scratch
     load scratch_$scratch -force
@@ -58,6 +100,15 @@ proc device {generator x y args} {
     magic::gencell $generator device_$scratch {*}$args
     set cell [lindex [cellname list children scratch_$scratch] 0]
     load ota
+    return $cell
+}
+
+proc fixed_bbox {cell} {
+    set scale [cif scale out]
+    lmap value [cellname list property $cell FIXED_BBOX] { expr {round($value * $scale * 1e4) / 1e4} }
+}
+
+proc place {cell x y} {
     box ${x}um ${y}um ${x}um ${y}um
     getcell $cell child 0 0
 }
@@ -70,9 +121,9 @@ proc trunk_point {net x y} {
 
 # m2 line from x1 to the trunk of its net, or to a pin position
 proc line_to {net x1 y} {
-    global trunk_x pin_y
+    global trunk_x pin_y m2_half
     set x2 [dict get $trunk_x $net]
-    rect metal2 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
+    rect metal2 $x1 [expr {$y - $m2_half}] $x2 [expr {$y + $m2_half}]
     if {[dict get $trunk_x kind_$net] eq "pin"} {
         set pin_y($net) $y
         return
@@ -83,29 +134,31 @@ proc line_to {net x1 y} {
 # ROW OF FINGERS
 # gates: one net per finger ("-" for a dummy), strips: one net per source/drain strip.
 # Rail strips are joined to the ring below, every other strip net gets an m2 bus.
-proc mos_row {type w l gates strips y rail {bottom_gates {}}} {
-    global nfet pfet geometry
+# Every live finger is kept in fingers, with its gate, its two strips and its centre.
+set fingers {}
+proc mos_row {cell type w l gates strips y rail {bottom_gates {}}} {
+    global fingers trunk_x plain_gap bar_gap finger_space m1_half m2_half bus_pitch rail_reach tie_reach
     set nf [llength $gates]
-    set pitch [expr {$l + 0.29}]
-    set g [dict get $geometry $type]
+    set pitch [expr {$l + $finger_space}]
     set botc [expr {[llength $bottom_gates] > 0}]
-    set shift [expr {$botc ? 0 : [dict get $g shift]}]
-    set ring_bottom [expr {$botc ? [dict get $g ring_top] : [dict get $g ring_bottom]}]
+    place $cell 0 $y
+    lassign [fixed_bbox $cell] ring_left ring_low
 
-    # Full-length side vias crowd the top corners of the ring.
-    set side_via 90
-    device [set $type] 0 $y w $w l $l nf $nf guard 1 topc 1 botc $botc \
-        viagl $side_via viagr $side_via viagb [expr {$botc ? 0 : 100}] viagt 0
-
-    set centre [expr {$y + $shift}]
-    set diff_top [expr {$centre + $w / 2.0}]
-    set diff_bottom [expr {$centre - $w / 2.0}]
-    set bar [expr {$diff_top + [dict get $g bar] + 0.115}]
-    set bar_bottom [expr {$diff_bottom - [dict get $g bar] - 0.115}]
-    set ring_y [expr {$diff_bottom - $ring_bottom}]
+    set ring_y [expr {$y + $ring_low}]
+    set diff_bottom [expr {$botc ? $y - $w / 2.0 : $ring_y + $plain_gap}]
+    set diff_top [expr {$diff_bottom + $w}]
+    set centre [expr {($diff_bottom + $diff_top) / 2.0}]
+    set bar [expr {$diff_top + [dict get $bar_gap $type] + $m1_half}]
+    set bar_bottom [expr {$diff_bottom - [dict get $bar_gap $type] - $m1_half}]
     set strip0 [expr {-$nf / 2.0 * $pitch}]
-    set ring_left [expr {$strip0 - 0.57}]
-    set ring_right [expr {-$ring_left}]
+
+    for {set k 0} {$k < $nf} {incr k} {
+        set gate [lindex $gates $k]
+        if {$gate eq "+"} { set gate [lindex $bottom_gates $k] }
+        if {$gate eq "-"} { continue }
+        lappend fingers [list $gate [lindex $strips $k] [lindex $strips [expr {$k + 1}]] \
+            [expr {$strip0 + ($k + 0.5) * $pitch}] $centre]
+    }
 
     # source and drain buses
     set nets {}
@@ -115,13 +168,13 @@ proc mos_row {type w l gates strips y rail {bottom_gates {}}} {
     set count [llength $nets]
     set bus_y [dict create]
     for {set i 0} {$i < $count} {incr i} {
-        dict set bus_y [lindex $nets $i] [expr {$centre + ($i - ($count - 1) / 2.0) * 0.7}]
+        dict set bus_y [lindex $nets $i] [expr {$centre + ($i - ($count - 1) / 2.0) * $bus_pitch}]
     }
     set k 0
     foreach net $strips {
         set x [expr {$strip0 + $k * $pitch}]
         if {$net eq $rail} {
-            rect metal1 [expr {$x - 0.115}] $ring_y [expr {$x + 0.115}] [expr {$diff_bottom + 0.2}]
+            rect metal1 [expr {$x - $m1_half}] $ring_y [expr {$x + $m1_half}] [expr {$diff_bottom + $rail_reach}]
         } else {
             via1 $x [dict get $bus_y $net]
         }
@@ -135,11 +188,10 @@ proc mos_row {type w l gates strips y rail {bottom_gates {}}} {
             incr k
         }
         set ys [dict get $bus_y $net]
-        global trunk_x
         if {[dict get $trunk_x $net] < 0} {
-            line_to $net [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] $ys
+            line_to $net [expr {[tcl::mathfunc::max {*}$xs] + $m2_half}] $ys
         } else {
-            line_to $net [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] $ys
+            line_to $net [expr {[tcl::mathfunc::min {*}$xs] - $m2_half}] $ys
         }
     }
 
@@ -157,44 +209,29 @@ proc mos_row {type w l gates strips y rail {bottom_gates {}}} {
             incr k
         }
         if {$xs eq ""} { continue }
-        global trunk_x
         if {[dict get $trunk_x $gate_net] < 0} {
-            line_to $gate_net [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] $ybar
+            line_to $gate_net [expr {[tcl::mathfunc::max {*}$xs] + $m2_half}] $ybar
         } else {
-            line_to $gate_net [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] $ybar
+            line_to $gate_net [expr {[tcl::mathfunc::min {*}$xs] - $m2_half}] $ybar
         }
     }
 
     # dummy gates to their outer strip
     set last [expr {$nf - 1}]
     if {[lindex $gates 0] eq "-"} {
-        rect metal1 [expr {$strip0 - 0.115}] [expr {$diff_top - 0.3}] \
-            [expr {$strip0 + 0.5 * $pitch}] [expr {$bar + 0.115}]
+        rect metal1 [expr {$strip0 - $m1_half}] [expr {$diff_top - $tie_reach}] \
+            [expr {$strip0 + 0.5 * $pitch}] [expr {$bar + $m1_half}]
     }
     if {[lindex $gates $last] eq "-"} {
         set x [expr {$strip0 + $nf * $pitch}]
-        rect metal1 [expr {$x + 0.115}] [expr {$diff_top - 0.3}] \
-            [expr {$x - 0.5 * $pitch}] [expr {$bar + 0.115}]
+        rect metal1 [expr {$x + $m1_half}] [expr {$diff_top - $tie_reach}] \
+            [expr {$x - 0.5 * $pitch}] [expr {$bar + $m1_half}]
     }
 
     # ring to its rail
-    set stub_y [expr {$botc ? $centre - ($count + 1) / 2.0 * 0.7 : $ring_y}]
+    set stub_y [expr {$botc ? $centre - ($count + 1) / 2.0 * $bus_pitch : $ring_y}]
     via1 $ring_left $stub_y
-    line_to $rail [expr {$ring_left + 0.15}] $stub_y
-}
-
-# extent of a row below and above its origin
-proc row_span {type w botc} {
-    global geometry
-    set g [dict get $geometry $type]
-    set shift [expr {$botc ? 0 : [dict get $g shift]}]
-    set ring_bottom [expr {$botc ? [dict get $g ring_top] : [dict get $g ring_bottom]}]
-    list [expr {-$shift + $w / 2.0 + $ring_bottom + 0.4}] \
-        [expr {$shift + $w / 2.0 + [dict get $g ring_top] + 0.4}]
-}
-
-proc row_half_width {nf l} {
-    expr {$nf / 2.0 * ($l + 0.29) + 0.9}
+    line_to $rail [expr {$ring_left + $m2_half}] $stub_y
 }
 
 # FINGER PATTERNS
@@ -232,13 +269,27 @@ proc abba {units} {
     return $order
 }
 
-# The bias diode has no partner to share its drain, so it sits at the end of the first tail
-# row next to a dummy tied to ibn.
-set half_tail [expr {$tail_units / 2}]
-lassign [finger_row $half_tail tail vss ibn] tail_gates tail_strips
-set bias_gates [concat - ibn [lrange $tail_gates 1 end]]
-set bias_strips [concat ibn ibn [lrange $tail_strips 1 end]]
-lassign [finger_row $sink_units out vss ibn] sink_gates sink_strips
+# Tail and sink unit pairs spread evenly along a row.
+proc interleave {tail_pairs sink_pairs} {
+    set count [expr {$tail_pairs + $sink_pairs}]
+    set order [lrepeat $count S]
+    for {set j 0} {$j < $tail_pairs} {incr j} {
+        lset order [expr {round(($j + 0.5) * $count / double($tail_pairs) - 0.5)}] T
+    }
+    return $order
+}
+
+# The bias diode is the reference, alone in the middle row between two dummies. The tail and sink
+# unit pairs share the rows above and below it, the lower row the reverse of the upper, so that
+# both sets centre on the diode.
+set tail_pairs [expr {$tail_units / 2}]
+set sink_pairs [expr {$sink_units / 2}]
+set upper_order [interleave [expr {$tail_pairs / 2}] [expr {$sink_pairs / 2}]]
+set lower_order [lreverse [interleave [expr {$tail_pairs - $tail_pairs / 2}] [expr {$sink_pairs - $sink_pairs / 2}]]]
+lassign [unit_row $lower_order {T tail S out} vss {T ibn S ibn}] lower_gates lower_strips
+lassign [unit_row $upper_order {T tail S out} vss {T ibn S ibn}] upper_gates upper_strips
+set bias_gates {- ibn -}
+set bias_strips {vss vss ibn ibn}
 lassign [unit_row [abba [expr {2 * $pair_units}]] {A d1 B d2} tail {A inn B +}] pair_gates pair_strips
 lassign [unit_row [abba [expr {2 * $pair_units}]] {A d1 B d2} tail {A + B inp}] pair_bottom pair_strips
 lassign [unit_row [abba [expr {2 * $mirror_units}]] {A d1 B d2} vdd {A d1 B d1}] mirror_gates mirror_strips
@@ -248,55 +299,63 @@ set pair_fw [expr {double($pair_w) / (2 * $pair_units)}]
 set mirror_fw [expr {double($mirror_w) / (2 * $mirror_units)}]
 set out_fw [expr {double($out_w) / $out_fingers}]
 
+# ROWS
+# Tail and sink units round the bias diode at the bottom, then the input pair, mirror and second stage.
+set rows [list \
+    [list nfet $unit_w $unit_l $lower_gates $lower_strips vss {}] \
+    [list nfet $unit_w $unit_l $bias_gates $bias_strips vss {}] \
+    [list nfet $unit_w $unit_l $upper_gates $upper_strips vss {}] \
+    [list nfet $pair_fw $pair_l $pair_gates $pair_strips vss $pair_bottom] \
+    [list pfet $mirror_fw $mirror_l $mirror_gates $mirror_strips vdd {}] \
+    [list pfet $out_fw $out_l $out_gates $out_strips vdd {}]]
+
+# Full-length side vias crowd the top corners of the ring.
+load ota -force
+box 0 0 0 0
+set side_via 90
+set cells {}
+set ring_x 0
+foreach row $rows {
+    lassign $row type w l gates strips rail bottom_gates
+    set botc [expr {[llength $bottom_gates] > 0}]
+    set cell [generate [set $type] w $w l $l nf [llength $gates] guard 1 topc 1 botc $botc \
+        viagl $side_via viagr $side_via viagb [expr {$botc ? 0 : 100}] viagt 0]
+    lappend cells $cell
+    set ring_x [expr {max($ring_x, [lindex [fixed_bbox $cell] 2])}]
+}
+
 # TRUNKS
 # Left of the rows the bias and rail trunks, right of them the signal trunks, outermost the output.
-set half 0
-foreach {nf l} [list [llength $sink_gates] $unit_l [llength $bias_gates] $unit_l \
-        [llength $pair_gates] $pair_l [llength $mirror_gates] $mirror_l \
-        [llength $out_gates] $out_l] {
-    set half [expr {max($half, [row_half_width $nf $l])}]
-}
 set trunk_x [dict create]
 set i 0
 foreach net {tail ibn vss vdd} {
-    dict set trunk_x $net [expr {-$half - 0.8 - 1.4 * $i}]
+    dict set trunk_x $net [expr {-$ring_x - $trunk_clear - $trunk_pitch * $i}]
     dict set trunk_x kind_$net trunk
     incr i
 }
 foreach net {inn inp} {
-    dict set trunk_x $net [expr {-$half - 0.8 - 1.4 * $i}]
+    dict set trunk_x $net [expr {-$ring_x - $trunk_clear - $trunk_pitch * $i}]
     dict set trunk_x kind_$net pin
 }
 set i 0
 foreach net {d1 d2 out} {
-    dict set trunk_x $net [expr {$half + 0.8 + 1.4 * $i}]
+    dict set trunk_x $net [expr {$ring_x + $trunk_clear + $trunk_pitch * $i}]
     dict set trunk_x kind_$net trunk
     incr i
 }
 
-# ROWS
-# Sinks at the bottom, then the bias diode with the tail, input pair, mirror and second stage.
-load ota -force
-box 0 0 0 0
-set gap 1.2
-set rows [list \
-    [list nfet $unit_w $unit_l $sink_gates $sink_strips vss {}] \
-    [list nfet $unit_w $unit_l $bias_gates $bias_strips vss {}] \
-    [list nfet $unit_w $unit_l $tail_gates $tail_strips vss {}] \
-    [list nfet $pair_fw $pair_l $pair_gates $pair_strips vss $pair_bottom] \
-    [list pfet $mirror_fw $mirror_l $mirror_gates $mirror_strips vdd {}] \
-    [list pfet $out_fw $out_l $out_gates $out_strips vdd {}]]
+# ROW PLACEMENT
 set top 0
 set row_y {}
-foreach row $rows {
+foreach row $rows cell $cells {
     lassign $row type w l gates strips rail bottom_gates
-    lassign [row_span $type $w [expr {[llength $bottom_gates] > 0}]] below above
-    if {$type eq "pfet" && $top > 0 && [lindex $row_y end 0] eq "nfet"} { set top [expr {$top + 1.0}] }
-    set row_gap([llength $row_y]) [expr {$top + $gap / 2.0}]
-    set y [expr {$top + $gap + $below}]
-    mos_row $type $w $l $gates $strips $y $rail $bottom_gates
+    lassign [fixed_bbox $cell] - ring_low - ring_high
+    if {$type eq "pfet" && $top > 0 && [lindex $row_y end 0] eq "nfet"} { set top [expr {$top + $well_gap}] }
+    set row_middle([llength $row_y]) [expr {$top + $row_gap / 2.0}]
+    set y [expr {$top + $row_gap + $ring_margin - $ring_low}]
+    mos_row $cell $type $w $l $gates $strips $y $rail $bottom_gates
     lappend row_y [list $type $y]
-    set top [expr {$y + $above}]
+    set top [expr {$y + $ring_high + $ring_margin}]
 }
 
 # NULLING RESISTOR AND MILLER CAPACITOR
@@ -304,30 +363,33 @@ foreach row $rows {
 # impedance, so its substrate capacitance only adds to the load. The top plate takes cz,
 # which sees the first-stage output through the resistor.
 set out_x [dict get $trunk_x out]
-set cc_half_w [expr {$cc_w / 2.0 + 0.93}]
-set cc_x [expr {$out_x + 1.5 + $cc_half_w}]
+set cc_cell [generate sky130::sky130_fd_pr__cap_mim_m3_1 w $cc_w l $cc_l \
+    wmax [expr {max($mim_side_max, $cc_w)}] lmax [expr {max($mim_side_max, $cc_l)}]]
+lassign [fixed_bbox $cc_cell] cc_left cc_low
+set cc_x [expr {$out_x + $cc_clear - $cc_left}]
 set rz_x [expr {$cc_x - $cc_w / 4.0}]
-set pad [expr {$rz_l / 2.0 + 1.0}]
-set rz_y [expr {$row_gap(1) + $pad}]
-device sky130::sky130_fd_pr__res_high_po_0p35 $rz_x $rz_y l $rz_l
+set pad [expr {$rz_l / 2.0 + $rz_head}]
+set rz_y [expr {$row_middle(1) + $pad}]
+place [generate sky130::sky130_fd_pr__res_high_po_0p35 l $rz_l] $rz_x $rz_y
 set rz_top [expr {$rz_y + $pad}]
 set rz_bottom [expr {$rz_y - $pad}]
+lassign $rz_pad pad_w pad_h
 
-rect metal1 [expr {$rz_x - 0.2}] [expr {$rz_bottom - 0.3}] [expr {$rz_x + 0.2}] [expr {$rz_bottom + 0.3}]
+rect metal1 [expr {$rz_x - $pad_w}] [expr {$rz_bottom - $pad_h}] [expr {$rz_x + $pad_w}] [expr {$rz_bottom + $pad_h}]
 via1 $rz_x $rz_bottom
-line_to d2 [expr {$rz_x + 0.2}] $rz_bottom
+line_to d2 [expr {$rz_x + $pad_w}] $rz_bottom
 
-rect metal1 [expr {$rz_x - 0.2}] [expr {$rz_top - 0.3}] [expr {$rz_x + 0.2}] [expr {$rz_top + 0.3}]
+rect metal1 [expr {$rz_x - $pad_w}] [expr {$rz_top - $pad_h}] [expr {$rz_x + $pad_w}] [expr {$rz_top + $pad_h}]
 via1 $rz_x $rz_top
 via2 $rz_x $rz_top
-square via3 $rz_x $rz_top 0.32
-square metal4 $rz_x $rz_top 0.5
+square via3 $rz_x $rz_top $via3_size
+square metal4 $rz_x $rz_top $via3_m4
 
-set cc_y [expr {$rz_top + 2.0 + $cc_l / 2.0 + 0.2}]
-device sky130::sky130_fd_pr__cap_mim_m3_1 $cc_x $cc_y w $cc_w l $cc_l \
-    wmax [expr {max(30.0, $cc_w)}] lmax [expr {max(30.0, $cc_l)}]
-rect metal4 [expr {$rz_x - 0.25}] $rz_top [expr {$rz_x + 0.25}] [expr {$cc_y - $cc_l / 2.0 + 1.0}]
-rect metal3 [expr {$out_x - 0.3}] [expr {$cc_y - 1.0}] [expr {$cc_x - $cc_half_w + 1.0}] [expr {$cc_y + 1.0}]
+set cc_y [expr {$rz_top + $cc_rise - $cc_low}]
+place $cc_cell $cc_x $cc_y
+rect metal4 [expr {$rz_x - $strap_half}] $rz_top [expr {$rz_x + $strap_half}] [expr {$cc_y - $cc_l / 2.0 + $plate_reach}]
+rect metal3 [expr {$out_x - $trunk_half}] [expr {$cc_y - $out_strap_half}] \
+    [expr {$cc_x + $cc_left + $plate_reach}] [expr {$cc_y + $out_strap_half}]
 trunk_point out $out_x $cc_y
 
 # TRUNK WIRES
@@ -339,13 +401,15 @@ dict for {net points} $trunk_points {
         lappend ys $py
         if {$net ne "out" || $py != $cc_y} { via2 $px $py }
     }
-    rect metal3 [expr {$x - 0.3}] [expr {[tcl::mathfunc::min {*}$ys] - 0.3}] \
-        [expr {$x + 0.3}] [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
+    rect metal3 [expr {$x - $trunk_half}] [expr {[tcl::mathfunc::min {*}$ys] - $trunk_half}] \
+        [expr {$x + $trunk_half}] [expr {[tcl::mathfunc::max {*}$ys] + $trunk_half}]
 }
 
 # PORTS
 proc pin {net layer x y} {
-    box [snap_um [expr {$x - 0.1}]]um [snap_um [expr {$y - 0.1}]]um [snap_um [expr {$x + 0.1}]]um [snap_um [expr {$y + 0.1}]]um
+    global pin_half
+    box [snap_um [expr {$x - $pin_half}]]um [snap_um [expr {$y - $pin_half}]]um \
+        [snap_um [expr {$x + $pin_half}]]um [snap_um [expr {$y + $pin_half}]]um
     label $net c $layer
     port make
 }
@@ -360,6 +424,48 @@ pin ibn metal3 [dict get $trunk_x ibn] $trunk_y(ibn)
 pin out metal3 [dict get $trunk_x out] $trunk_y(out)
 pin inn metal2 [dict get $trunk_x inn] $pin_y(inn)
 pin inp metal2 [dict get $trunk_x inp] $pin_y(inp)
+
+# MATCHING
+# Each matched set must share its centroid with its partner, taken over the placed fingers.
+# DRC and LVS pass a pair drawn AABB, so the build stops here instead. The pair halves are told
+# apart by their gates alone, to leave a miswired drain for LVS to find.
+set tolerance 0.001
+proc centroid {gate {drain *}} {
+    global fingers
+    set sum_x 0.0
+    set sum_y 0.0
+    set count 0
+    foreach finger $fingers {
+        lassign $finger finger_gate left right x y
+        if {$finger_gate ne $gate || ($drain ne "*" && $drain ni [list $left $right])} { continue }
+        set sum_x [expr {$sum_x + $x}]
+        set sum_y [expr {$sum_y + $y}]
+        incr count
+    }
+    if {$count == 0} {
+        puts "MATCHING FAILED: ota has no finger with gate $gate and drain $drain"
+        exit 1
+    }
+    list [expr {$sum_x / $count}] [expr {$sum_y / $count}]
+}
+
+proc require_common_centroid {what first second} {
+    global tolerance
+    lassign [centroid {*}$first] x1 y1
+    lassign [centroid {*}$second] x2 y2
+    set offset [expr {hypot($x1 - $x2, $y1 - $y2)}]
+    if {$offset > $tolerance} {
+        puts [format "MATCHING FAILED: ota %s centroids differ by %.3f um, (%.3f, %.3f) against (%.3f, %.3f)" \
+            $what $offset $x1 $y1 $x2 $y2]
+        exit 1
+    }
+    puts [format "matching: ota %s centroids at (%.3f, %.3f)" $what $x1 $y1]
+}
+
+require_common_centroid "input pair" inn inp
+require_common_centroid "mirror" {d1 d1} {d1 d2}
+require_common_centroid "tail and bias" {ibn tail} {ibn ibn}
+require_common_centroid "sink and bias" {ibn out} {ibn ibn}
 
 # OUTPUT
 select top cell
