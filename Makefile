@@ -12,7 +12,7 @@ BENCHES := ota_ac int1_loop int2_loop ota_offset ibias_startup testmode_zero mod
 CASE_BENCHES := clock_gap comparator_decide comparator_offset switch_settle input_track decode_step int2_settle \
 	reset_release reset_leak int1_step
 
-.PHONY: typ corner mc mc-zero crossings ota-op gds layout pictures rtl logic logic-cases flow testmode sndr plots test pytest signoff
+.PHONY: typ corner mc mc-zero crossings ota-op gds layout pictures mim-coupling rtl logic logic-cases flow testmode sndr plots test pytest signoff
 
 # ONES COUNT AT THE TYPICAL CORNER
 typ: gds
@@ -61,6 +61,12 @@ layout: gds
 # LAYOUT PICTURES FOR doc/
 pictures: gds
 	for cell in $(DRAWN); do $(KLAYOUT_PYTHON) scripts/layout_png.py build/gds/$$cell.gds doc/$${cell}_layout.png || exit 1; done
+
+# MIM COUPLING ON LONE CAPACITORS
+mim-coupling:
+	@mkdir -p build/mim
+	$(PYTHON) scripts/mim_coupling.py --dir build/mim > build/mim/coupling.txt
+	@cat build/mim/coupling.txt
 
 # CONTROLLER
 rtl:
