@@ -12,6 +12,7 @@ module hibmon_ctrl_tb;
 
     // SEQUENCE NUMBERS
     localparam int NONE = -1, ZERO = 0, PLUS = 1, MINUS = 2, HALF_PLUS = 3, HALF_MINUS = 4;
+    localparam int FULL_PLUS = 5, STUCK_LOW = 6, APERIODIC = 7;
 
     logic       clk, test, sel, dout;
     logic       tm_short, tm_cal, tm_pol, rstb, done, pol;
@@ -34,7 +35,10 @@ module hibmon_ctrl_tb;
     logic       minus_bits [1:BITS];
     logic       half_plus_bits [1:BITS];
     logic       half_minus_bits [1:BITS];
-    logic [8:0] words [0:4];
+    logic       full_plus_bits [1:BITS];
+    logic       stuck_low_bits [1:BITS];
+    logic       aperiodic_bits [1:BITS];
+    logic [8:0] words [ZERO:APERIODIC];
     string      folder;
 
     // FAILURE COUNT
@@ -57,6 +61,9 @@ module hibmon_ctrl_tb;
             MINUS:      return minus_bits[position];
             HALF_PLUS:  return half_plus_bits[position];
             HALF_MINUS: return half_minus_bits[position];
+            FULL_PLUS:  return full_plus_bits[position];
+            STUCK_LOW:  return stuck_low_bits[position];
+            APERIODIC:  return aperiodic_bits[position];
             default:    return 1'bx;
         endcase
     endfunction
@@ -196,6 +203,30 @@ module hibmon_ctrl_tb;
                            label, word, pol, done, expected, expected_pol));
     endtask
 
+    // Waits for the falling edge a number of clocks before a window's last
+    // edge, and changes SEL 500 ns after it.
+    task automatic change_sel_before_end(input logic value, input realtime window_end, input int clocks,
+                                         output realtime pin, output realtime first);
+        while (last_fall < window_end - (clocks + 1) * PERIOD - TOLERANCE)
+            after_fall();
+        if (last_fall > window_end - (clocks + 1) * PERIOD + TOLERANCE)
+            fail($sformatf("SEL change %0d clocks before a window's end: edge already passed", clocks));
+        change_sel(value, 500.0, pin, first);
+    endtask
+
+    // The window still completes on its last edge when the restart comes one
+    // edge later.
+    task automatic expect_end_before_restart(input realtime window_end, input int expected,
+                                             input logic expected_pol, input string label);
+        while (last_fall < window_end - TOLERANCE)
+            after_fall();
+        if (last_fall > window_end + TOLERANCE)
+            fail($sformatf("%s: window end already passed", label));
+        if (word !== expected || pol !== expected_pol || done !== 1'b1)
+            fail($sformatf("%s: WORD %0d POL %b DONE %b at the window's end, expected %0d %b 1",
+                           label, word, pol, done, expected, expected_pol));
+    endtask
+
     task automatic expect_lines(input logic short_level, input logic cal_level, input logic pol_level,
                                 input logic rstb_level, input string label);
         expect_bit(tm_short, short_level, {label, ": TM_SHORT"});
@@ -205,7 +236,7 @@ module hibmon_ctrl_tb;
     endtask
 
     // CASES
-    realtime pin, first;
+    realtime pin, first, window_end;
     realtime offsets [0:5];
     int      unknown;
     int      ones;
@@ -226,8 +257,11 @@ module hibmon_ctrl_tb;
         $readmemb({folder, "/minus.mem"}, minus_bits);
         $readmemb({folder, "/half_plus.mem"}, half_plus_bits);
         $readmemb({folder, "/half_minus.mem"}, half_minus_bits);
+        $readmemb({folder, "/full_plus.mem"}, full_plus_bits);
+        $readmemb({folder, "/stuck_low.mem"}, stuck_low_bits);
+        $readmemb({folder, "/aperiodic.mem"}, aperiodic_bits);
         $readmemh({folder, "/words.mem"}, words);
-        for (int source = ZERO; source <= HALF_MINUS; source++) begin
+        for (int source = ZERO; source <= APERIODIC; source++) begin
             ones = 0;
             for (int position = 1; position <= BITS; position++) begin
                 if (pick(source, position) !== 1'b0 && pick(source, position) !== 1'b1)
@@ -317,6 +351,38 @@ module hibmon_ctrl_tb;
             expect_done(pin, first, sel ? words[PLUS] : words[ZERO], sel,
                         $sformatf("SEL change %0.0f ns", offsets[index]));
         end
+        test = 1'b0;
+
+        // RESTART AT A WINDOW'S END
+        // A SEL edge three clocks before a window's last edge restarts on that
+        // edge, and no word is written there. Two clocks before, the window
+        // completes and the restart follows on the next edge.
+        sel = 1'b0;
+        repeat (3) after_fall();
+        release_test(100.0, pin, first);
+        window_end = first + LATENCY_CLOCKS * PERIOD;
+        change_sel_before_end(1'b1, window_end, 3, pin, first);
+        expect_done(pin, first, words[PLUS], 1'b1, "SEL change three clocks before a window's end");
+        expect_lines(1'b0, 1'b1, 1'b0, 1'b0, "SEL change three clocks before a window's end, next window");
+
+        window_end = last_fall + WINDOW_CLOCKS * PERIOD;
+        change_sel_before_end(1'b0, window_end, 2, pin, first);
+        expect_end_before_restart(window_end, words[MINUS], 1'b0, "SEL change two clocks before a window's end");
+        expect_done(pin, first, words[ZERO], 1'b0, "SEL change two clocks before a window's end");
+        expect_lines(1'b1, 1'b0, 1'b0, 1'b0, "SEL change two clocks before a window's end, next window");
+        test = 1'b0;
+
+        // END CODES AND A NON-PERIODIC INPUT
+        // Consecutive windows take WORD from 256 to 0, then to a word that a
+        // window shifted by one clock would change.
+        override = FULL_PLUS;
+        repeat (3) after_fall();
+        release_test(400.0, pin, first);
+        expect_done(pin, first, words[FULL_PLUS], 1'b0, "+1 input");
+        override = STUCK_LOW;
+        hold_then_next(words[STUCK_LOW], 1'b0, "DOUT stuck low");
+        override = APERIODIC;
+        hold_then_next(words[APERIODIC], 1'b0, "+0.3 input");
         test = 1'b0;
 
         // OTHER INPUTS

@@ -16,6 +16,14 @@ def test_committed_cases_read_back():
     assert all(len(sequence) == logic_cases.BITS for sequence in bits.values())
 
 
+def test_end_codes_and_shifted_window():
+    bits, words = logic_cases.read_cases()
+    assert words[logic_cases.FULL] == 256
+    assert words[logic_cases.STUCK] == 0
+    shifted = bits[logic_cases.SHIFTED][1 : logic_cases.WINDOW + 1]
+    assert sum(shifted) != words[logic_cases.SHIFTED]
+
+
 def garble(folder, name, old, new, count=1):
     path = folder / name
     text = path.read_text()
@@ -31,6 +39,8 @@ def garble(folder, name, old, new, count=1):
         ("zero.mem", "Generated", "Written"),
         ("words.mem", "\n0e0\n", "\n0e1\n"),
         ("words.mem", "\n080\n", "\n80\n"),
+        ("full_plus.mem", "\n1\n", "\n0\n"),
+        ("stuck_low.mem", "\n0\n", "\n1\n"),
     ],
 )
 def test_garbled_case_is_refused(tmp_path, name, old, new):
@@ -47,3 +57,16 @@ def test_missing_case_is_refused(tmp_path):
     (folder / "half_minus.mem").unlink()
     with pytest.raises(logic_cases.CaseError):
         logic_cases.read_cases(folder)
+
+
+@pytest.mark.parametrize(
+    "name, bits",
+    [
+        (logic_cases.FULL, [1] * 255 + [0] + [1] * 64),
+        (logic_cases.STUCK, [0] * 100 + [1] + [0] * 219),
+        (logic_cases.SHIFTED, [1, 0] * 160),
+    ],
+)
+def test_case_that_lost_its_purpose_is_refused(name, bits):
+    with pytest.raises(logic_cases.CaseError):
+        logic_cases.check_purpose(name, bits)
