@@ -34,7 +34,9 @@ Vtest_src test 0 pwl(0 0 {ttest} 0 {ttest + 1n} {vdd})
 Vsel_src sel 0 {sel * vdd}
 
 * CONTROLLER
-* The d_cosim delay stands for the clock-to-output delay of the synthesised controller, which puts the core lines about 0.7 ns after the CLK fall.
+* The d_cosim delay stands for the routed controller's clock-to-line delay. The flow's 6_core_lines.rpt puts the core lines
+* 0.63 to 0.97 ns after the CLK fall at its fast corner and 1.74 to 2.71 ns at its slow one.
+* With the bridges and buffers here they move about 0.7 ns after the fall, near the fast end, and reset_release covers the whole range.
 * RSTB therefore rises while p1d is still high (it falls 2.3 to 4.3 ns after CLK), which the master latch of decode1's reset hold is there for.
 * The core lines have no reset and are unknown until the first falling CLK edge, so out_undef takes them low until then.
 .model ctrl_sense adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p

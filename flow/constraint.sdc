@@ -28,8 +28,15 @@ set_input_delay -clock clk 0 [get_ports {test sel}]
 set_max_delay 20 -ignore_clock_latency -from [get_ports {test sel}]
 set_false_path -hold -from [get_ports {test sel}]
 
-# OUTPUTS
-# The core gates the test lines and RSTB with p1d, so they must settle within
-# the p2 in which they change. Every output gets half of p2.
-set_output_delay -clock clk -max 244 [all_outputs]
-set_output_delay -clock clk -min 0 [all_outputs]
+# CORE LINES
+# The core gates TM_SHORT, TM_CAL, TM_POL and RSTB with p1d, so they are timed against the CLK fall that
+# launches them. Each must move between 0.3 ns and 100 ns after that fall, the window that reset_release checks.
+set core_lines [get_ports {tm_short tm_cal tm_pol rstb}]
+set_output_delay -clock clk -clock_fall -max [expr {$period - 100}] $core_lines
+set_output_delay -clock clk -clock_fall -min -0.3 $core_lines
+
+# READOUT
+# The tester reads WORD and POL once DONE is high, so these keep half of p2 against the rising edge.
+set readout [get_ports {word[*] done pol}]
+set_output_delay -clock clk -max 244 $readout
+set_output_delay -clock clk -min 0 $readout

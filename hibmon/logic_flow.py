@@ -12,6 +12,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "flow" / "config.mk"
 STAGE = pathlib.Path("sky130hd") / "hibmon_ctrl" / "base"
 CORNERS = ("slow", "fast")
+CORE_LINES = ("tm_short", "tm_cal", "tm_pol", "rstb")
 
 
 class FlowError(Exception):
@@ -62,6 +63,16 @@ def figures(work):
         if abs(value - worst) > 0.001:
             raise FlowError(f"{check} slack {worst} in {path} differs from {value} in {metrics}")
 
+    path = reports / "6_core_lines.rpt"
+    text = read(path)
+    lines = {}
+    for corner in CORNERS:
+        for side in ("min", "max"):
+            found = re.findall(rf"^\w+ {corner} {side} after fall (-?\d+\.\d+)$", text, re.MULTILINE)
+            if len(found) != len(CORE_LINES):
+                raise FlowError(f"{path}: {len(found)} {corner} {side} lines, {len(CORE_LINES)} expected")
+            lines[corner, side] = [float(value) for value in found]
+
     path = reports / "6_finish.rpt"
     text = read(path)
     setup_count = one_number(text, r"^setup violation count (\d+)$", path)
@@ -78,6 +89,9 @@ def figures(work):
 
     for corner in CORNERS:
         print(f"setup {corner} {slack['setup', corner]:.4f} ns, hold {corner} {slack['hold', corner]:.4f} ns",
+              file=sys.stderr)
+    for corner in CORNERS:
+        print(f"core lines {corner}: {min(lines[corner, 'min']):.3f} to {max(lines[corner, 'max']):.3f} ns after the CLK fall",
               file=sys.stderr)
     print(f"drc {drc}, antenna {antenna}, setup violations {setup_count:.0f}, hold violations {hold_count:.0f}",
           file=sys.stderr)
