@@ -48,8 +48,12 @@ Actrl [clk_d test_d sel_d dout_d] [tm_short_d tm_cal_d tm_pol_d rstb_d done_d po
 Adrive [tm_short_d tm_cal_d tm_pol_d rstb_d] [tm_short_in tm_cal_in tm_pol_in rstb_in] ctrl_drive
 
 * READOUT
-Aread [done_d pol_d word8_d word7_d word6_d word5_d word4_d word3_d word2_d word1_d word0_d]
-+ [done pol word8 word7 word6 word5 word4 word3 word2 word1 word0] ctrl_drive
+* An unknown WORD bit reads as mid-supply, so the level check in hibmon/testmode.py refuses it.
+* DONE and POL keep the low default, because their edges are found at VDD/2 and they are unknown until the first CLK fall.
+.model ctrl_read dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=100p t_fall=100p
+Aread_flags [done_d pol_d] [done pol] ctrl_drive
+Aread_word [word8_d word7_d word6_d word5_d word4_d word3_d word2_d word1_d word0_d]
++ [word8 word7 word6 word5 word4 word3 word2 word1 word0] ctrl_read
 
 * CORE LINE BUFFERS
 Xbuf_short tm_short_in 0 0 vdd vdd tm_short sky130_fd_sc_hd__buf_2

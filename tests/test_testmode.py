@@ -1,9 +1,11 @@
 import importlib.util
 import pathlib
+import re
+import subprocess
 
 import pytest
 
-from hibmon import testmode
+from hibmon import count, testmode
 
 CASES = pathlib.Path(__file__).parent / "cases" / "testmode"
 LOG = "Total analysis time (seconds) = 512.25\n"
@@ -194,3 +196,65 @@ def test_failed_measure_fails(project):
     )
     with pytest.raises(testmode.TestModeError, match="ngspice error in .*out of interval"):
         run_project_deck(project)
+
+
+# READOUT BRIDGE
+STIMULUS = pathlib.Path(__file__).parent.parent / "benches" / "testmode.inc"
+WORD_NODES = [f"word{bit}" for bit in range(8, -1, -1)]
+
+
+def statements(path):
+    """Lines of a deck with continuation lines joined."""
+    joined = []
+    for line in path.read_text().splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    return joined
+
+
+def word_readout_model():
+    lines = statements(STIMULUS)
+    word = " ".join(WORD_NODES)
+    readers = [line for line in lines if line.startswith("A") and re.findall(r"\[([^]]*)\]", line)[1:] == [word]]
+    assert len(readers) == 1, "one bridge must drive exactly the WORD bits"
+    name = readers[0].split()[-1]
+    models = [line for line in lines if line.split()[:3] == [".model", name, "dac_bridge"]]
+    assert len(models) == 1, f"no dac_bridge model {name}"
+    return models[0]
+
+
+def test_unknown_word_bit_reads_mid_supply(tmp_path):
+    # A digital source steps one bit through 0, unknown and 1 into the deck's own WORD bridge.
+    model = word_readout_model()
+    (tmp_path / "bit.txt").write_text("0 0s\n5e-9 Us\n10e-9 1s\n")
+    (tmp_path / "readout.sp").write_text(
+        "\n".join(
+            [
+                "* WORD readout bridge",
+                ".param vdd = 1.8",
+                "Vdd vdd 0 {vdd}",
+                '.model bit_source d_source(input_file="bit.txt")',
+                "Abit [word3_d] bit_source",
+                model,
+                f"Aread [word3_d] [word3] {model.split()[1]}",
+                ".control",
+                "tran 0.1n 15n",
+                "set wr_singlescale",
+                "set wr_vecnames",
+                f"wrdata {testmode.RECORD} v(vdd) v(word3)",
+                ".endc",
+                ".end",
+            ]
+        )
+        + "\n"
+    )
+    result = subprocess.run(["ngspice", "-b", "readout.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout[-2000:]
+
+    time, rows = count.read_waveform(tmp_path / testmode.RECORD, ("vdd", "word3"))
+    assert testmode.level(time, rows, "word3", 4e-9) == 0
+    assert testmode.level(time, rows, "word3", 14e-9) == 1
+    with pytest.raises(testmode.TestModeError, match="word3 is 0.900 V .* neither 0 nor 1"):
+        testmode.level(time, rows, "word3", 8e-9)
