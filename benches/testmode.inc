@@ -34,7 +34,9 @@ Vtest_src test 0 pwl(0 0 {ttest} 0 {ttest + 1n} {vdd})
 Vsel_src sel 0 {sel * vdd}
 
 * CONTROLLER
-* The d_cosim delay stands for the clock-to-output delay of the synthesised controller, which puts the core lines about 0.7 ns after the CLK fall.
+* The d_cosim delay stands for the routed controller's clock-to-line delay. The flow's 6_core_lines.rpt puts the core lines
+* 0.63 to 0.97 ns after the CLK fall at its fast corner and 1.74 to 2.71 ns at its slow one.
+* With the bridges and buffers here they move about 0.7 ns after the fall, near the fast end, and reset_release covers the whole range.
 * RSTB therefore rises while p1d is still high (it falls 2.3 to 4.3 ns after CLK), which the master latch of decode1's reset hold is there for.
 * The core lines have no reset and are unknown until the first falling CLK edge, so out_undef takes them low until then.
 .model ctrl_sense adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p
@@ -46,8 +48,12 @@ Actrl [clk_d test_d sel_d dout_d] [tm_short_d tm_cal_d tm_pol_d rstb_d done_d po
 Adrive [tm_short_d tm_cal_d tm_pol_d rstb_d] [tm_short_in tm_cal_in tm_pol_in rstb_in] ctrl_drive
 
 * READOUT
-Aread [done_d pol_d word8_d word7_d word6_d word5_d word4_d word3_d word2_d word1_d word0_d]
-+ [done pol word8 word7 word6 word5 word4 word3 word2 word1 word0] ctrl_drive
+* An unknown WORD bit reads as mid-supply, so the level check in hibmon/testmode.py refuses it.
+* DONE and POL keep the low default, because their edges are found at VDD/2 and they are unknown until the first CLK fall.
+.model ctrl_read dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=100p t_fall=100p
+Aread_flags [done_d pol_d] [done pol] ctrl_drive
+Aread_word [word8_d word7_d word6_d word5_d word4_d word3_d word2_d word1_d word0_d]
++ [word8 word7 word6 word5 word4 word3 word2 word1 word0] ctrl_read
 
 * CORE LINE BUFFERS
 Xbuf_short tm_short_in 0 0 vdd vdd tm_short sky130_fd_sc_hd__buf_2
