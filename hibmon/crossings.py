@@ -1,18 +1,19 @@
 import re
 import sys
 
+# name, process, vdd, temp, res, cap
 CROSSINGS = [
-    ("ss_1v62_85", "ss", 1.62, 85, "high"),
-    ("ss_1v98_m40", "ss", 1.98, -40, "high"),
-    ("ff_1v98_m40", "ff", 1.98, -40, "low"),
-    ("sf_1v62_m40", "sf", 1.62, -40, None),
-    ("fs_1v62_m40", "fs", 1.62, -40, None),
-    ("sf_1v98_85", "sf", 1.98, 85, None),
-    ("fs_1v98_85", "fs", 1.98, 85, None),
-    ("tt_1v62_m40_high", "tt", 1.62, -40, "high"),
-    ("tt_1v62_85_low", "tt", 1.62, 85, "low"),
-    ("ss_1v62_m40_low", "ss", 1.62, -40, "low"),
-    ("ff_1v62_85_high", "ff", 1.62, 85, "high"),
+    ("ss_1v62_85", "ss", 1.62, 85, "high", "high"),
+    ("ss_1v98_m40", "ss", 1.98, -40, "high", "high"),
+    ("ff_1v98_m40", "ff", 1.98, -40, "low", "low"),
+    ("sf_1v62_m40", "sf", 1.62, -40, None, None),
+    ("fs_1v62_m40", "fs", 1.62, -40, None, None),
+    ("sf_1v98_85", "sf", 1.98, 85, None, None),
+    ("fs_1v98_85", "fs", 1.98, 85, None, None),
+    ("tt_1v62_m40_res_high_cap_low", "tt", 1.62, -40, "high", "low"),
+    ("tt_1v62_85_res_low_cap_high", "tt", 1.62, 85, "low", "high"),
+    ("ss_1v62_m40_low", "ss", 1.62, -40, "low", "low"),
+    ("ff_1v62_85_high", "ff", 1.62, 85, "high", "high"),
 ]
 
 # Benches that need a typical corner or that only plant faults stay out.
@@ -39,10 +40,12 @@ def blocks(text):
     return parts[0], parts[1:]
 
 
-def corner_block(name, process, vdd, temp, passives):
+def corner_block(name, process, vdd, temp, res, cap):
+    if (res is None) != (cap is None):
+        raise ValueError(f"{name}: res and cap must both be given or both be typical")
     lines = ["[[corner]]", f'name = "{name}"', f'process = "{process}"', f"vdd = {vdd}", f"temp = {temp}"]
-    if passives:
-        lines += [f'res = "{passives}"', f'cap = "{passives}"']
+    if res:
+        lines += [f'res = "{res}"', f'cap = "{cap}"']
     return "\n".join(lines) + "\n\n"
 
 

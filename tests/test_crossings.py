@@ -62,6 +62,21 @@ def test_passives_follow_the_crossing():
     assert "res" not in block
 
 
+def test_split_passives_are_written_apart():
+    text = crossings.crossing_config(CASES)
+    block = text.split('name = "tt_1v62_m40_res_high_cap_low"')[1].split("[[corner]]")[0]
+    assert 'res = "high"' in block and 'cap = "low"' in block
+    block = text.split('name = "tt_1v62_85_res_low_cap_high"')[1].split("[[corner]]")[0]
+    assert 'res = "low"' in block and 'cap = "high"' in block
+
+
+def test_every_crossing_names_both_passives_or_neither():
+    for name, process, vdd, temp, res, cap in crossings.CROSSINGS:
+        assert (res is None) == (cap is None), name
+    with pytest.raises(ValueError):
+        crossings.corner_block("tt_1v62_m40", "tt", 1.62, -40, "high", None)
+
+
 def test_missing_library_fails():
     with pytest.raises(ValueError):
         crossings.crossing_config(CASES.replace("[library]", "[other]"))
