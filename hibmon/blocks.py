@@ -13,7 +13,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-DECKS = ROOT / "benches" / "blocks"
+DECKS = ROOT / "benches" / "model"
 
 PARTS = ("dc", "settle", "noise", "comparator")
 PART_KEYS = {

@@ -224,6 +224,15 @@ def test_decks_fill_and_run_one_thread():
             assert deck.count(".include") >= 2
 
 
+def test_every_model_deck_is_used():
+    common = {"HEADER": "header.spice", "NETLIST": "cells.spice", "ROOT": blocks.ROOT}
+    corner = blocks.Corner("header.spice", "cells.spice", "tt_1v80_27", 1.8, 27)
+    used = {simulation.template for part in blocks.PARTS
+            for simulation in blocks.BUILDERS[part][0](corner, common, ("int1", "int2"))}
+    assert blocks.DECKS == blocks.ROOT / "benches" / "model"
+    assert used == {path.name for path in blocks.DECKS.glob("*.sp")}
+
+
 def test_run_needs_environment(monkeypatch, tmp_path):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(blocks.SimulationError, match="SIGNOFF_HEADER"):

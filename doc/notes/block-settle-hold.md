@@ -10,4 +10,4 @@ At ss_1v62_m40 ota2 is still moving 0.5 us into the hold, so the value taken as 
 
 ## Fix
 
-`benches/blocks/int1_settle.sp` and `int2_settle.sp` hold every p2 for 2 us and take the settled value back to the normal end of p2 along the drift of the hold's second half. The longer hold costs about 10 % more run time. At ss_1v62_m40 the second integrator's tail still drifts slightly after 2 us, which leaves an estimated bias of about 10 ppm on 1000 ppm.
+`benches/model/int1_settle.sp` and `int2_settle.sp` hold every p2 for 2 us and take the settled value back to the normal end of p2 along the drift of the hold's second half. The longer hold costs about 10 % more run time. At ss_1v62_m40 the second integrator's tail still drifts slightly after 2 us, which leaves an estimated bias of about 10 ppm on 1000 ppm.
