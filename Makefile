@@ -1,6 +1,6 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
-KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+KLAYOUT_PYTHON ?= python3
 MAGIC ?= magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG := signoff/hibmon.toml
 CASES := signoff/hibmon_cases.toml
@@ -8,9 +8,10 @@ DRAWN := ota sc_int1
 CORNER ?= tt_1v80_27
 CORNERS := tt_1v80_27 ss_1v62_m40 ff_1v98_85 ff_1v62_85
 WORST ?= ff_1v62_85
-BENCHES := ota_ac int1_loop int2_loop ota_offset ibias_startup testmode_zero model_sndr
-CASE_BENCHES := clock_gap comparator_decide comparator_offset switch_settle input_track decode_step int2_settle \
-	reset_release reset_leak int1_step
+
+# BENCH LISTS, READ FROM THE CONFIGURATIONS
+benches = $(shell $(PYTHON) -m hibmon.benches $(1))
+benches_without_corners = $(shell $(PYTHON) -m hibmon.benches $(1) --no-corners)
 
 .PHONY: typ corner mc mc-zero crossings ota-op gds layout pictures rtl logic logic-cases flow testmode sndr plots test pytest signoff
 
@@ -20,12 +21,16 @@ typ: gds
 	$(SIGNOFF) sim $(CONFIG) mod_dc --corner tt_1v80_27 --at xin=-0.5,0,0.5 | tee build/typ.txt
 	@grep -o 'xin=[-0-9.]*: .*ones=[0-9]*' build/typ.txt | sed 's/: .*ones=/ ones = /'
 
-# EVERY BENCH AT ONE CORNER
+# EVERY BENCH OF BOTH CONFIGURATIONS AT ONE CORNER
 corner: gds rtl
-	@mkdir -p build
-	for bench in $(BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
-	for bench in $(CASE_BENCHES); do $(SIGNOFF) sim $(CASES) $$bench --corner $(CORNER) || exit 1; done
-	$(SIGNOFF) sim $(CONFIG) mod_dc --corner $(CORNER) --at xin=-0.5,0,0.5
+	@mkdir -p build/corner/$(CORNER)
+	for bench in $(filter-out mod_dc,$(call benches,$(CONFIG))); do \
+		$(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) --out build/corner/$(CORNER)/$$bench || exit 1; done
+	for bench in $(call benches,$(CASES)); do \
+		$(SIGNOFF) sim $(CASES) $$bench --corner $(CORNER) --out build/corner/$(CORNER)/cases_$$bench || exit 1; done
+	$(SIGNOFF) sim $(CONFIG) mod_dc --corner $(CORNER) --at xin=-0.5,0,0.5 --out build/corner/$(CORNER)/mod_dc
+	for bench in $(call benches_without_corners,$(CONFIG)); do \
+		$(SIGNOFF) sim $(CONFIG) $$bench --out build/corner/$$bench || exit 1; done
 
 # MISMATCH SET
 mc: gds
