@@ -166,4 +166,9 @@ Cw47 p1db vss 1f
 Cw48 f1 vss 0.5f
 Cw49 h4n vss 0.5f
 Cw50 h4p vss 0.5f
+Cw51 p2db vss 1f
+Cw52 master vss 1f
+Cw53 masterb vss 1f
+Cw54 h9n vss 0.5f
+Cw55 h9p vss 0.5f
 .ends decode1
