@@ -34,32 +34,33 @@ The loop has the Boser-Wooley form with two delaying integrators of coefficient 
 
 ## Pins
 
-| Pin | Direction | Function |
-|---|---|---|
-| vin | in | input, VCM ± 0.5 V full scale |
-| vcm | in | mid-supply reference, VDD/2 |
-| vrefp, vrefn | in | VCM + 0.5 V and VCM - 0.5 V |
-| clk | in | 1.024 MHz clock; high is p1 |
-| rstb | in | low resets both integrators and forces the DAC bit low; it rises at a falling edge of clk, and decode1 keeps the bit forced through the p2 that starts there |
-| tm_short | in | high makes all four quarters of Cs1 sample VCM (zero code) |
-| tm_cal | in | high makes three quarters sample VREFP or VREFN and the fourth VCM (gain code) |
-| tm_pol | in | with tm_cal, high selects VREFP (+3/4 Vref) |
-| dout | out | the comparator's bit, decided at the rising edge of p1 and valid through p2 |
-| vdd, vss | supply | 1.62 to 1.98 V |
+| Pin | Direction | Range | Source or load | Function |
+|---|---|---|---|---|
+| vin | in | VCM - 0.5 V to VCM + 0.5 V | must settle Cs1 (1 pF) within p1, about 480 ns (50 ohm in the benches) | input, full scale ±0.5 V about VCM |
+| vcm | in | VDD/2 | low-impedance reference for the OTA inputs and the Cs1 and Cs2 plates, which it charges every phase (50 ohm in the benches) | mid-supply reference |
+| vrefp, vrefn | in | VCM + 0.5 V, VCM - 0.5 V | charge Cs1 (1 pF) and Cs2 (250 fF) in every p2, and three quarters of Cs1 in p1 of the gain code (50 ohm in the benches) | DAC references |
+| clk | in | 0 to VDD | CMOS input of clockgen, 50 % duty (1 ns edges through 50 ohm in the benches) | 1.024 MHz clock; high is p1 |
+| rstb | in | 0 to VDD | CMOS inputs of decode1 and sc_int2, driven by the controller through a sky130_fd_sc_hd__buf_2 (1 kohm in the benches of normal operation) | low resets both integrators and forces the DAC bit low; it rises at a falling edge of clk, and decode1 keeps the bit forced through the p2 that starts there |
+| tm_short | in | 0 to VDD | as rstb | high makes all four quarters of Cs1 sample VCM (zero code) |
+| tm_cal | in | 0 to VDD | as rstb | high makes three quarters sample VREFP or VREFN and the fourth VCM (gain code) |
+| tm_pol | in | 0 to VDD | as rstb | with tm_cal, high selects VREFP (+3/4 Vref) |
+| dout | out | 0 to VDD | CMOS output of the comparator's bit-line buffers, loaded with 100 fF in the benches | the comparator's bit, decided at the rising edge of p1 and valid through p2 |
+| vdd | supply | 1.62 to 1.98 V | about 110 uA at 1.8 V and 27 C (an ideal source in the benches) | supply |
+| vss | supply | 0 V | | ground |
 
 The test-mode lines and rstb must change only in p2, at the falling edge of clk, because decode1 gates them with p1d. While rstb is low, and through the first p2 after it rises, decode1 forces the DAC bit of both integrators low (VREFN), so every run starts from the same state. In normal operation (TEST low) the controller holds rstb high and the test-mode lines low. The benches of normal operation drive these lines through 1 kohm, and the test-mode benches through the controller, co-simulated with d_cosim and Icarus, and a sky130_fd_sc_hd__buf_2 on each line.
 
 Test-mode controller (`hibmon_ctrl`), every register on the falling edge of clk:
 
-| Pin | Direction | Function |
-|---|---|---|
-| test | in | high enables the test mode; low resets the controller at once, and a two-flop synchroniser releases it |
-| sel | in | low zero code (tm_short), high gain code (tm_cal, windows alternating +3/4 then -3/4 Vref); two flops, and a change restarts the controller and clears done |
-| dout | in | the comparator's bit, sampled at the falling edge of clk |
-| tm_short, tm_cal, tm_pol, rstb | out | to the core; each window starts with two clocks of rstb low |
-| word[8:0] | out | ones count of the last completed 256-clock window, held until the next one completes |
-| done | out | rises when word is written |
-| pol | out | polarity of the window in word, high for +3/4 Vref |
+| Pin | Direction | Range | Source or load | Function |
+|---|---|---|---|---|
+| test | in | 0 to VDD | asynchronous to clk, from a sky130_fd_sc_hd__buf_2 within the flow's 20 ns bound | high enables the test mode; low resets the controller at once, and a two-flop synchroniser releases it |
+| sel | in | 0 to VDD | as test | low zero code (tm_short), high gain code (tm_cal, windows alternating +3/4 then -3/4 Vref); two flops, and a change restarts the controller and clears done |
+| dout | in | 0 to VDD | the core's dout | the comparator's bit, sampled at the falling edge of clk |
+| tm_short, tm_cal, tm_pol, rstb | out | 0 to VDD | the core's inputs, each through a sky130_fd_sc_hd__buf_2 | to the core; each window starts with two clocks of rstb low |
+| word[8:0] | out | 0 to VDD | timed into 20 fF | ones count of the last completed 256-clock window, held until the next one completes |
+| done | out | 0 to VDD | timed into 20 fF | rises when word is written |
+| pol | out | 0 to VDD | timed into 20 fF | polarity of the window in word, high for +3/4 Vref |
 
 Latency from the pin edge, where d is the time from the pin edge to the next falling edge of clk (0 < d <= T, T = 976.6 ns):
 
@@ -173,6 +174,8 @@ The crossing corners are in `doc/crossings.md`, and the mismatch runs in `doc/mi
 
 The project needs ngspice 45 with its d_cosim code model, Icarus Verilog, Yosys, OpenROAD-flow-scripts under `$FLOW_HOME`, Magic, netgen and KLayout, the sky130A PDK under `$PDK_ROOT`, Python 3 with the packages of `requirements.txt`, and `signoff`, the sign-off command of this workplace, which judges every row against the locked limits in `signoff/hibmon.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. Until then every unmet row and every part not built yet stands in `signoff/pending` with its reason.
 
+`make pictures` runs its script with `KLAYOUT_PYTHON`, which is `python3` unless set and must import the klayout module (`python3 -c "import klayout.db"`). The machine's python3 does, but the virtual environment that `.ci/run` builds does not, so take it off the path or set `KLAYOUT_PYTHON` to a Python that has the module.
+
 ```
 make typ        # mod_dc at tt_1v80_27, prints the ones count at -0.5, 0 and +0.5 Vref
 make test       # pytest, the layouts, then signoff run on each configuration, then signoff/pending
@@ -181,12 +184,12 @@ make layout     # draws ota and sc_int1 in Magic, then DRC, LVS, extraction and 
 
 | Target | What it runs |
 |---|---|
-| `make corner CORNER=ss_1v62_m40` | the benches of both model configurations at one corner, model_sndr and int1_step included |
+| `make corner CORNER=ss_1v62_m40` | every bench of both configurations at one corner, read from the configurations (mod_dc at -0.5, 0 and +0.5 Vref), then logic_sim and logic_flow, which have no corner; logs in `build/corner/` |
 | `make mc` | ota_offset over the 30 fixed mismatch seeds |
 | `make mc-zero` | testmode_zero over eight fixed seeds at tt_1v80_27, outside CI |
 | `make crossings` | the short benches at the eleven crossing corners, from a configuration written into `build/`, outside CI |
 | `make ota-op` | the first OTA's saturation voltages on the schematic, outside CI |
-| `make pictures` | the layout pictures in `doc/` |
+| `make pictures` | the layout pictures in `doc/`, drawn by KLayout's Python module |
 | `make rtl` | checks the controller with Yosys and compiles it and its d_cosim wrapper with Icarus |
 | `make logic` | logic_sim, the controller's self-checking testbench around the model's bit streams |
 | `make flow` | logic_flow, the controller through OpenROAD on sky130hd at its slow and fast corners |
@@ -205,6 +208,7 @@ The whole of `.ci/run` on a clean clone of commit 047ef0f, with an empty HOME, t
 | `top/` | parents that connect the leaves |
 | `layout/` | Magic scripts of the drawn cells |
 | `benches/` | plain ngspice testbenches, one for each figure |
+| `benches/model/` | block benches of the loop model, filled in and run at each corner by the model's block simulations |
 | `rtl/` | the test-mode controller, its testbench and its d_cosim wrapper |
 | `flow/` | OpenROAD-flow-scripts configuration and constraints of the controller |
 | `hibmon/` | Python: the loop model and its benches, the block simulations behind it, the ones count of a transistor run, the test-mode records, the logic bench and flow scripts, and the crossing-corner configuration |

@@ -17,19 +17,20 @@ The loop has the Boser-Wooley form. Both integrators delay and have a coefficien
 
 ## Pins
 
-| Pin | Direction | Function |
-|---|---|---|
-| vin | in | input, VCM ± 0.5 V full scale |
-| vcm | in | mid-supply reference, VDD/2 |
-| vrefp, vrefn | in | VCM + 0.5 V and VCM - 0.5 V |
-| clk | in | 1.024 MHz clock, high is p1 |
-| dout | out | the comparator's bit, decided at the rising edge of clk and valid through p2 |
-| test | in | high enables the test mode, low resets the controller |
-| sel | in | test code, low for the zero code and high for the gain code |
-| word[8:0] | out | ones count of the last completed 256-clock window (0 to 256) |
-| done | out | rises when word is written, cleared by a restart |
-| pol | out | polarity of the window that word holds, high for +3/4 Vref |
-| vdd, vss | supply | 1.62 to 1.98 V |
+| Pin | Direction | Range | Source or load | Function |
+|---|---|---|---|---|
+| vin | in | VCM - 0.5 V to VCM + 0.5 V | must settle Cs1 (1 pF) within p1, about 480 ns (50 ohm in the benches) | input, VCM ± 0.5 V full scale |
+| vcm | in | VDD/2 | low-impedance reference, which charges the Cs1 and Cs2 plates every phase (50 ohm in the benches) | mid-supply reference |
+| vrefp, vrefn | in | VCM + 0.5 V, VCM - 0.5 V | charge Cs1 (1 pF) and Cs2 (250 fF) in every p2 (50 ohm in the benches) | DAC references |
+| clk | in | 0 to VDD | CMOS input, 50 % duty (1 ns edges through 50 ohm in the benches) | 1.024 MHz clock, high is p1 |
+| dout | out | 0 to VDD | CMOS output, 100 fF in the benches | the comparator's bit, decided at the rising edge of clk and valid through p2 |
+| test | in | 0 to VDD | asynchronous, from a sky130_fd_sc_hd__buf_2 within 20 ns (the flow's bound) | high enables the test mode, low resets the controller |
+| sel | in | 0 to VDD | as test | test code, low for the zero code and high for the gain code |
+| word[8:0] | out | 0 to VDD | timed into 20 fF | ones count of the last completed 256-clock window (0 to 256) |
+| done | out | 0 to VDD | timed into 20 fF | rises when word is written, cleared by a restart |
+| pol | out | 0 to VDD | timed into 20 fF | polarity of the window that word holds, high for +3/4 Vref |
+| vdd | supply | 1.62 to 1.98 V | 110 uA at 1.8 V and 27 C | supply |
+| vss | supply | 0 V | | ground |
 
 The controller drives the core's rstb, tm_short, tm_cal and tm_pol lines, which are internal once the controller is placed. They change only at the falling edge of clk, because decode1 gates them with p1d.
 
@@ -123,8 +124,8 @@ The spread of one clock comes from where in the period the pin changes. One coun
 | Figure | Source | Limit | tt_1v80_27 | ss_1v62_m40 | ff_1v98_85 | ff_1v62_85 |
 |---|---|---|---|---|---|---|
 | zero code, WORD (controller co-simulated) | schematic + extracted, testmode_zero | 128 ± 4 | 129 | 129 | 129 | 129 |
-| expected gain words, +3/4 and -3/4 Vref | model, model_bench words on the block data of `make sndr`, commit 047ef0f | | 224, 33 | 224, 33 | 224, 33 | 224, 33 |
-| gain words on transistors (controller co-simulated) | schematic + extracted, make testmode on commit 7ae92f7, before the reset switch changed | model ± 2 | 224, 33 | 224, 33 | not run | not run |
+| expected gain words, +3/4 and -3/4 Vref | model, `python3 -m hibmon.model_bench words` on the block data of `make sndr` on commit 047ef0f | | 224, 33 | 224, 33 | 224, 33 | 224, 33 |
+| gain words on transistors (controller co-simulated) | schematic + extracted, `signoff run signoff/gain_code.toml` in `make testmode` on commit 7ae92f7 (SIGNOFF PASS), before the reset switch changed | model ± 2 | 224, 33 | 224, 33 | not run | not run |
 | controller checks failed, outputs unknown after reset | RTL in Icarus, logic_sim | 0, 0 | 0, 0 | | | |
 | controller setup and hold slack, violations | OpenROAD on sky130hd, logic_flow | >= 0, >= 0, 0 | 19.38, 0.111, 0 | | | |
 
@@ -132,13 +133,15 @@ The spread of one clock comes from where in the period the pin changes. One coun
 
 The first integrator's OTA and its capacitor and switch array are drawn in Magic from the kit's device generators and pass DRC (Magic and KLayout), LVS and extraction in their own configurations. The other cells are schematics.
 
-| Cell | Area (um2) | Row on the extracted cell |
-|---|---|---|
-| ota | 8602 | DC gain with 3 pF of MIM load, 63.3 dB at worst (ota configuration, same run) |
-| sc_int1 | 8857 | Cs1/Ci1 capacitor ratio 0.4993 to 0.4995 (sc_int1 configuration, CI run of commit 047ef0f) |
+| Cell | Area (um2) | Row on the extracted cell | Limit | tt_1v80_27 | ss_1v62_m40 | ff_1v98_85 | ff_1v62_85 |
+|---|---|---|---|---|---|---|---|
+| ota | 8602 | ota_alone_gain, DC gain with 3 pF of MIM load (dB) | >= 60 | 65.9 | 65.9 | 63.6 | 63.3 |
+| sc_int1 | 8857 | cap_ratio, Cs1/Ci1 seen from the virtual ground in p2 | 0.495 to 0.505 | 0.4994 | 0.4995 | 0.4993 | 0.4993 |
+
+The areas and rows come from `make layout` on commit af6423d, whose two runs (`signoff run signoff/ota.toml` and `signoff run signoff/sc_int1.toml`, with `-j 1`) each ended in SIGNOFF PASS with no DRC violation and LVS matched.
 
 ![ota layout](ota_layout.png) ![sc_int1 layout](sc_int1_layout.png)
 
 ## Open items
 
-Every figure that is not met stands in `signoff/pending` with its best value. At the time of writing these are the first OTA's noise against its 4.5 uV aim, and with it the 86 dB stretch row at every corner, its gain and saturation voltage at the +0.68 V swing point at ff_1v62_85, the unsimulated mirror pole, the slew of the second integrator's largest steps at ss_1v62_m40, the run time of one whole-modulator transient with CI's CPU time, the gain-code bench outside CI, and a row on the crossing corners of the passives.
+Every figure that is not met stands in `signoff/pending` with its best value. At the time of writing these are the first OTA's noise against its 4.5 uV aim, and with it the 86 dB stretch row at every corner, its gain and saturation voltage at the +0.68 V swing point at ff_1v62_85, the unsimulated mirror pole, the slew of the second integrator's largest steps at ss_1v62_m40, the run time of one whole-modulator transient with CI's CPU time, and the gain-code bench outside CI.

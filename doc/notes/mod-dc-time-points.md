@@ -1,4 +1,6 @@
-# mod_dc: forced time points in place of trtol = 1
+# mod_dc: forced time points ran slower than trtol = 1
+
+This note records one failed attempt on the run time of a whole-modulator transient, the cpu_time row of the pending list (see the note on the analysis time of mod_dc). Breakpoints around each strobe, with the default trtol, cost more time than the trtol = 1 they were meant to replace.
 
 A whole-modulator run needs trtol = 1, because with the default trtol the StrongARM latch is stepped over during its decision and resolves the wrong way (see the note on wrong bits in the whole-modulator run). That costs about twice the analysis time everywhere in the run, while the latch only needs fine steps for a few nanoseconds after each strobe. We tried to force time points through each decision window instead.
 

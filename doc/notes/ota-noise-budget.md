@@ -1,10 +1,14 @@
-# First OTA noise budget
+# First OTA noise above its 4.5 uV aim
+
+This note records a failure that is still open: the first OTA's in-band and folded white noise together exceed the 4.5 uV aim at every corner but ss_1v62_m40, which is the ota_noise row of the pending list. It gives the budget behind the aim and the four sizings tried against it.
+
+## Budget
 
 The in-band noise of the modulator is the sum of four powers: kT/C of both phases, 2kT/(Cs1 OSR) with Cs1 = 1 pF and OSR = 256, the OTA's in-band `.noise` figure, the OTA's white noise folded from its closed-loop bandwidth, and the quantization noise of the ideal loop (1.9 uV). The folded term is (pi/2) fc S^2 / OSR, where S is the OTA's input-referred white density and fc is the -3 dB bandwidth of the OTA in integrator 1's p2 network.
 
 ota_ac prints every OTA figure: `noise_in_uv` (15.6 Hz to 2 kHz), `white_nv` (rms average from 100 kHz to 1 MHz), `closed_bw_mhz` (a second copy of the OTA with Ci1 and Cs1 around it, switches left out) and `folded_uv`. The closed-loop bandwidth lies within 7 % of int1_loop's p2 crossover at VCM.
 
-## Budget per corner
+### Per corner
 
 Figures are in uV rms. kT/C is computed at each corner's temperature, and the SNDR is for a -6 dBFS signal of 177 mV rms. The OTA has 12 tail and 24 sink units and a 3 pF Miller capacitor (see the note on the first integrator's p2 transfer).
 

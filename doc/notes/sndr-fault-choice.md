@@ -1,4 +1,6 @@
-# Circuit fault for the sndr row: slips the model did not see
+# sndr row blind to most slips in the first OTA
+
+This note records a failure of the sndr row as a check: of ten single slips drawn into the first OTA's layout, five left the row met and four gave no figure at some corner, so only a sink of 8 units for 24, which takes the second stage's headroom, was caught. The planted circuit fault of the row is chosen from these trials.
 
 ## Symptom
 
