@@ -1,7 +1,4 @@
-* comparator_offset: systematic input offset of the comparator by bisection over single decisions
-
-.include @HEADER@
-.include @NETLIST@
+* Shared circuit and bisection of the comparator offset benches
 
 * SUPPLY
 Vdd vdd 0 {vdd}
@@ -22,8 +19,6 @@ Cq q 0 100f
 Cqb qb 0 100f
 
 .control
-set num_threads=1
-set numdgt=12
 save q vdd
 op
 let vdd_now = v(vdd)
@@ -53,9 +48,8 @@ let q_high = {$decision}.q_at
 let bracketed = (q_low lt half) & (q_high gt half)
 
 * BISECTION
-* Sixteen halvings of 100 mV leave a bracket of 1.5 uV.
 let k = 0
-while k lt 16
+while k lt $halvings
   let middle = (low + high) / 2
   let vin = vcm + middle
   alter vinp dc = $&vin
@@ -71,9 +65,4 @@ while k lt 16
   end
   let k = k + 1
 end
-
-let offset_low = low
-let offset_high = high
-print bracketed offset_low offset_high
 .endc
-.end
