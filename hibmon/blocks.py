@@ -235,8 +235,8 @@ def outcome(simulation, workdir, returncode, seconds):
 
 # SHARED SIMULATIONS
 # The benches of one signoff run need the same block simulations at a corner (mod_dc at three inputs, and
-# model_sndr). Each is simulated once, in a folder named by a hash of its deck, and the other benches copy its
-# deck, log and tables. The decks include copies of the corner's header and netlist, which the hash covers too.
+# model_sndr). Each is simulated once, in a folder named by a hash of its deck and of the files it includes, and the
+# other benches copy its deck, log and tables. The decks include copies of the corner's header and netlist.
 
 def shared_corner(corner, shared, drop):
     """Copy the corner's netlist and header into shared, less comments and the bench's own parameters."""
@@ -256,10 +256,23 @@ def shared_corner(corner, shared, drop):
     return folder
 
 
+INCLUDE = re.compile(r"^\s*\.include\s+\"?([^\"\s]+)", re.IGNORECASE | re.MULTILINE)
+
+
+def deck_hash(deck, seen=()):
+    """A hash of a deck and of every file it includes, however deep."""
+    digest = hashlib.sha256(deck.encode())
+    for name in INCLUDE.findall(deck):
+        path = Path(name)
+        if path.is_file() and path not in seen:
+            digest.update(deck_hash(path.read_text(errors="replace"), seen + (path,)).encode())
+    return digest.hexdigest()
+
+
 def simulate_shared(simulation, workdir, env, folder):
     """Simulate once in folder/NAME-HASH, or wait for the bench that does; then copy its files into workdir."""
     deck = fill(simulation.template, simulation.values)
-    home = folder / f"{simulation.name}-{hashlib.sha256(deck.encode()).hexdigest()[:16]}"
+    home = folder / f"{simulation.name}-{deck_hash(deck)[:16]}"
     home.mkdir(exist_ok=True)
     with open(home / "lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)

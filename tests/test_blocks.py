@@ -321,3 +321,14 @@ def test_failed_shared_simulation_is_not_reused(monkeypatch, tmp_path):
         with pytest.raises(blocks.SimulationError, match="no convergence"):
             blocks.run_all([simulation], tmp_path / bench, 1, shared)
     assert (tmp_path / "calls").read_text().count("run") == 2
+
+
+def test_deck_hash_follows_included_files(tmp_path):
+    inner = tmp_path / "inner.inc"
+    inner.write_text("R1 a 0 1k\n")
+    outer = tmp_path / "outer.inc"
+    outer.write_text(f".include {inner}\n")
+    deck = f"* deck\n.include \"{outer}\"\n.end\n"
+    before = blocks.deck_hash(deck)
+    inner.write_text("R1 a 0 2k\n")
+    assert blocks.deck_hash(deck) != before
