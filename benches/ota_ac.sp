@@ -22,8 +22,8 @@ Vac nac 0 dc 0 ac 1
 
 * LOAD OF INTEGRATOR 1
 XCs2 out vcm sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-XCi1 out nvg sky130_fd_pr__cap_mim_m3_1 w=31.4 l=31.4
-XCs1 nvg 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+XCi1 out nvg sky130_fd_pr__cap_mim_m3_1 w=44.5 l=44.5
+XCs1 nvg 0 sky130_fd_pr__cap_mim_m3_1 w=31.45 l=31.45
 Rvg nvg 0 1e9
 
 * P2 CLOSED LOOP
@@ -35,8 +35,8 @@ Xbias2 ibn2 ib2b vdd 0 ibias
 XMload2b ib2b ib2b 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 Xp2 inp2 vg2 out2 ibn2 vdd 0 ota
 Lp2 out2 vg2 1e9
-XCi1p2 out2 vg2 sky130_fd_pr__cap_mim_m3_1 w=31.4 l=31.4
-XCs1p2 vg2 plate2 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+XCi1p2 out2 vg2 sky130_fd_pr__cap_mim_m3_1 w=44.5 l=44.5
+XCs1p2 vg2 plate2 sky130_fd_pr__cap_mim_m3_1 w=31.45 l=31.45
 Vplate2 nplate2 0 {vdd/2}
 Rplate2 nplate2 plate2 50
 

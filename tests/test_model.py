@@ -216,8 +216,9 @@ def test_garbled_block_data(change, message):
 # NOISE
 
 def test_ktc_both_phases():
-    # 2kT/(Cs1 OSR) at 85 C is 6.2 uV in band
-    assert 1e6 * model.ktc_sigma(model.CS1, 85) / math.sqrt(model.OSR) == pytest.approx(6.2, abs=0.05)
+    # 2kT/(C OSR) at 85 C is 6.2 uV in band for 1 pF and 4.4 uV for the 2 pF of Cs1
+    assert 1e6 * model.ktc_sigma(1e-12, 85) / math.sqrt(model.OSR) == pytest.approx(6.2, abs=0.05)
+    assert 1e6 * model.ktc_sigma(model.CS1, 85) / math.sqrt(model.OSR) == pytest.approx(4.4, abs=0.05)
 
 
 def noise_block(density, white, bandwidth=1e6):

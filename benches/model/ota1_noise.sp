@@ -20,8 +20,8 @@ Vac nac 0 dc 0 ac 1
 
 * LOAD OF INTEGRATOR 1
 XCs2 out vcm sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-XCi1 out nvg sky130_fd_pr__cap_mim_m3_1 w=31.4 l=31.4
-XCs1 nvg 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+XCi1 out nvg sky130_fd_pr__cap_mim_m3_1 w=44.5 l=44.5
+XCs1 nvg 0 sky130_fd_pr__cap_mim_m3_1 w=31.45 l=31.45
 Rvg nvg 0 1e9
 
 * CLOSED LOOPS OF BOTH PHASES
