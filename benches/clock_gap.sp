@@ -19,7 +19,7 @@ Vrstb rstb 0 {vdd}
 Vlow low 0 0
 
 * DUT
-Xdut clk p1 p1d p2 p2d vdd 0 clockgen
+Xdut clk p1 p1d p2 p2d ch1 ch2 vdd 0 clockgen
 
 * GATE LOADS
 * The phases drive the blocks of the modulator, with the integrator nodes held at vcm.

@@ -20,7 +20,7 @@ XMload1 ib1 ib1 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd=2
 * Every p2 is held 2 us past its normal end, so the settled step is read at the end of the same transfer.
 Vclk_src nclk 0 pulse(0 {vdd} {t0} 1n 1n {period/2 - 1n} {cycle})
 Rclk nclk clk 50
-Xclk clk p1 p1d p2 p2d vdd 0 clockgen
+Xclk clk p1 p1d p2 p2d ch1 ch2 vdd 0 clockgen
 
 * RESET
 Vrstb_src nrstb 0 pwl(0 0 {t0 + cycle + period/2 + 2n} 0 {t0 + cycle + period/2 + 3n} {vdd})

@@ -11,7 +11,7 @@ Vsense ib1 ibn 0
 XMload2 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * DUT
-Xdut vcm inn out ibn vdd 0 ota
+Xdut vcm inn out ibn vdd 0 vdd 0 ota
 
 * DC LOOP
 * The inductor closes the loop at DC only, and vshift moves the output bias for the swing points.
@@ -33,7 +33,7 @@ Vcmp2 ncmp2 0 {vdd/2} ac 1
 Rcmp2 ncmp2 inp2 50
 Xbias2 ibn2 ib2b vdd 0 ibias
 XMload2b ib2b ib2b 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xp2 inp2 vg2 out2 ibn2 vdd 0 ota
+Xp2 inp2 vg2 out2 ibn2 vdd 0 vdd 0 ota
 Lp2 out2 vg2 1e9
 XCi1p2 out2 vg2 sky130_fd_pr__cap_mim_m3_1 w=44.5 l=44.5
 XCs1p2 vg2 plate2 sky130_fd_pr__cap_mim_m3_1 w=31.45 l=31.45

@@ -9,7 +9,7 @@ Rcm vcm_src vcm 50
 Ibn vdd ibn 2u
 
 * DUT
-Xdut vcm inn out ibn vdd 0 ota
+Xdut vcm inn out ibn vdd 0 vdd 0 ota
 
 * DC LOOP
 * The inductor closes the loop at DC only, so the output settles at VCM plus the offset.

@@ -10,7 +10,7 @@ Xbias ibn ib2 vdd 0 ibias
 XMload2 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * DUT IN UNITY FEEDBACK AT DC
-Xdut vcm inn out ibn vdd 0 ota
+Xdut vcm inn out ibn vdd 0 vdd 0 ota
 Lfb out inn 1e9
 XCs2 out vcm sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 

@@ -49,9 +49,9 @@ Vbit bit_src 0 {vdd/2 - vdd/2*polarity}
 Rbit bit_src bit 50
 
 * BOTH INTEGRATORS
-Xclock clk p1 p1d p2 p2d vdd 0 clockgen
+Xclock clk p1 p1d p2 p2d ch1 ch2 vdd 0 clockgen
 Xbias ib1 ib2 vdd 0 ibias
-Xint1 vin vcm vrefp vrefn v1 p1 p1d p2 p2d bit rstb low low low dbit dbitb ib1 vdd 0 integrator1
+Xint1 vin vcm vrefp vrefn v1 p1 p1d p2 p2d bit rstb low low low dbit dbitb ch1 ch2 ib1 vdd 0 integrator1
 Xint2 v1 vcm vrefp vrefn v2 p1 p1d p2 p2d dbit dbitb rstb ib2 vdd 0 integrator2
 
 * No latch decides here, so the default trtol and a 10 ns step cap serve. Against trtol = 1 and a 2 ns cap they

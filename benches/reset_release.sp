@@ -26,7 +26,7 @@ Vbit bit 0 {vdd}
 
 * DUT AND THE SC_INT1 LOAD
 * sc_int2 and the comparator are left off the phases, so p1d falls a little earlier here than in the modulator. The hold does not depend on it, because RSTB reaches the master only once p2d is high.
-Xclock clk p1 p1d p2 p2d vdd 0 clockgen
+Xclock clk p1 p1d p2 p2d ch1 ch2 vdd 0 clockgen
 Xdec p1d p2d bit rstb 0 0 0 en_in enb_in en_cm123 enb_cm123 en_cm4 enb_cm4 en_rp123 enb_rp123 en_rn123 enb_rn123 en_rp4 enb_rp4 en_rn4 enb_rn4 rst dbit dbitb vdd 0 decode1
 Xsc vin vcm vrefp vrefn vg out p1 p2 en_in enb_in en_cm123 enb_cm123 en_cm4 enb_cm4 en_rp123 enb_rp123 en_rn123 enb_rn123 en_rp4 enb_rp4 en_rn4 enb_rn4 rst vdd 0 sc_int1
 Eota out vcm_src vcm_src vg 1000

@@ -51,11 +51,11 @@ Vbit bit_src 0 pwl(0 0
 Rbit bit_src bit 1k
 
 * FIRST INTEGRATOR
-Xclock clk p1 p1d p2 p2d vdd 0 clockgen
+Xclock clk p1 p1d p2 p2d ch1 ch2 vdd 0 clockgen
 Xbias ib1 ib2 vdd 0 ibias
 Xdec p1d p2d bit rstb low low low en_in enb_in en_cm123 enb_cm123 en_cm4 enb_cm4 en_rp123 enb_rp123 en_rn123 enb_rn123 en_rp4 enb_rp4 en_rn4 enb_rn4 rst dbit dbitb vdd 0 decode1
 Xsc1 vin vcm vrefp vrefn vg out p1 p2 en_in enb_in en_cm123 enb_cm123 en_cm4 enb_cm4 en_rp123 enb_rp123 en_rn123 enb_rn123 en_rp4 enb_rp4 en_rn4 enb_rn4 rst vdd 0 sc_int1
-Xota1 vcm vg out ib1 vdd 0 ota
+Xota1 vcm vg out ib1 vdd 0 vdd 0 ota
 
 * SECOND INTEGRATOR AS THE LOAD
 Xsc2 out vcm vrefp vrefn vg2 v2 p1 p1d p2 p2d dbit dbitb rstb vdd 0 sc_int2

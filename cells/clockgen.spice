@@ -1,6 +1,6 @@
 * Two-phase non-overlapping clock with delayed phases
 
-.subckt clockgen clk p1 p1d p2 p2d vdd vss
+.subckt clockgen clk p1 p1d p2 p2d ch1 ch2 vdd vss
 
 * CLOCK INVERTER
 XI0n clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
@@ -83,6 +83,45 @@ XF6p fb2b fb2a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1.8 nf=1 ad=0.2436 as=0.
 XF7n fb2 fb2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XF7p fb2 fb2b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1.8 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
+* CHOP TOGGLE
+* A master-slave flop on ph2d with its own output as data, so the chop state changes as p2d falls and settles
+* in the gap before p1, away from the end of p2 that the first integrator samples.
+XT1n ma ph2d state vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ master, open while ph2d is high
+XT1p ma ph2dn state vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XT2n mb ma vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XT2p mb ma vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XT3n mf mb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XT3p mf mb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XT4n ma ph2dn mf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ master keeper
+XT4p ma ph2d mf vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XT5n state ph2dn mb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ slave, open while ph2d is low
+XT5p state ph2d mb vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XT6n stateb state vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XT6p stateb state vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XT7n sf stateb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XT7p sf stateb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XT8n state ph2d sf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ slave keeper
+XT8p state ph2dn sf vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* CHOP PHASES
+* Each NOR waits for the other phase's output to fall, so ch1 and ch2 never overlap.
+XK1a k1 stateb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XK1b k1 ch2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XK1c k1s stateb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XK1d k1 ch2 k1s vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XK2n k1n k1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XK2p k1n k1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XK3n ch1 k1n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ drives the chopper of the first OTA
+XK3p ch1 k1n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XK4a k2 state vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XK4b k2 ch1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XK4c k2s state vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XK4d k2 ch1 k2s vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XK5n k2n k2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XK5p k2n k2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XK6n ch2 k2n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XK6p ch2 k2n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * WIRE LOAD
 Cw1 clk vss 5f
 Cw2 clkb vss 3f
@@ -114,4 +153,18 @@ Cw27 p1 vss 10f
 Cw28 p1d vss 10f
 Cw29 p2 vss 10f
 Cw30 p2d vss 10f
+Cw31 ma vss 1f
+Cw32 mb vss 1f
+Cw33 mf vss 1f
+Cw34 state vss 2f
+Cw35 stateb vss 2f
+Cw36 sf vss 1f
+Cw37 k1 vss 1f
+Cw38 k1s vss 0.5f
+Cw39 k1n vss 1f
+Cw40 ch1 vss 10f
+Cw41 k2 vss 1f
+Cw42 k2s vss 0.5f
+Cw43 k2n vss 1f
+Cw44 ch2 vss 10f
 .ends clockgen

@@ -27,8 +27,8 @@ CURVES = {
     "int2_dc": ("vout", "vid", "leak"),
     "int1_settle": ("step", "residual"),
     "int2_settle": ("step", "residual"),
-    "int1_clock": ("drive", "before", "after", "dac", "previous"),
-    "int2_clock": ("drive", "before", "after", "dac", "previous"),
+    "int1_clock": ("drive", "before", "after", "dac", "previous", "chop"),
+    "int2_clock": ("drive", "before", "after", "dac", "previous", "chop"),
     "ota1_noise": ("freq", "density"),
 }
 NOISE_FIGURES = ("white_nv", "closed_bw_p1_hz", "closed_bw_p2_hz", "inband_uv")
@@ -516,7 +516,7 @@ def settle_curve(table, steps, name):
     if any(b <= a for a, b in zip(time, time[1:])):
         raise SimulationError(f"{name}: time does not increase")
     points = []
-    clock = {"drive": [], "before": [], "after": [], "dac": [], "previous": []}
+    clock = {"drive": [], "before": [], "after": [], "dac": [], "previous": [], "chop": []}
     previous = -DAC_LEVEL  # clock 1 has the forced bit
     for k, expected in enumerate(steps, start=2):
         times = settle_times(k)
@@ -531,6 +531,7 @@ def settle_curve(table, steps, name):
         clock["drive"].append(2 * expected)
         clock["dac"].append(dac)
         clock["previous"].append(previous)
+        clock["chop"].append(1.0 if k % 2 == 0 else -1.0)
         previous = dac
         before = settle_times(k - 1)["settled"]
         clock["before"].append(sample(time, out, before) - sample(time, vcm, before))

@@ -11,6 +11,7 @@ VREF = 0.5
 BOLTZMANN = 1.380649e-23
 
 CS1, CI1 = 2e-12, 4e-12
+FIRST_CHOPPED = True  # the first OTA's pair and mirror swap at FS/2, which takes their flicker out of the band
 CS2, CI2 = 250e-15, 500e-15
 
 # FFT RECORD
@@ -21,6 +22,7 @@ LOBE_BINS = 8
 DC_BINS = 2
 LOW_EDGE = 1.0  # the band's lower edge, Hz
 CLOCK_KEYS = ("drive", "before", "after", "dac", "previous")
+CHOP_KEY = "chop"  # +1 or -1, the chop state of each measured clock
 
 
 class ModelDataError(Exception):
@@ -51,6 +53,12 @@ def _checked_curve(data, name, keys):
 
 def _checked_pair(data, name, x_key, y_key):
     return _checked_curve(data, name, (x_key, y_key))
+
+
+def _checked_clock(data, name):
+    """A clock table, with its chop states where the bench recorded them."""
+    keys = CLOCK_KEYS + ((CHOP_KEY,) if isinstance(data.get(name), dict) and CHOP_KEY in data[name] else ())
+    return _checked_curve(data, name, keys)
 
 
 def _checked_number(data, name):
@@ -101,11 +109,14 @@ class Integrator:
     gains scale Cs/Ci for the input and for the DAC level as the drawn integrator transfers them, and
     offsets are the charge its switches inject each clock, as a voltage on Ci, after a p2 at VREFN and
     after one at VREFP: the top-plate switch opens while the bottom plates still hold that reference.
+    chop is the charge, as a voltage on Ci, that a clock adds in chop state +1 and takes in state -1: the
+    chopper's residual offset and the charge that its switches inject.
     """
 
     def __init__(self, ratio, vout=None, vid=None, leak=None, step=None, residual=None,
-                 parasitic=0.0, capacitance=None, gains=(1.0, 1.0), offsets=(0.0, 0.0)):
+                 parasitic=0.0, capacitance=None, gains=(1.0, 1.0), offsets=(0.0, 0.0), chop=0.0):
         self.ratio = ratio
+        self.chop = chop
         self.parasitic = parasitic
         self.input_ratio = ratio * gains[0]
         self.dac_ratio = ratio * gains[1]
@@ -141,14 +152,16 @@ class Integrator:
         """q of a settled, noiseless integrator whose output sits at vout."""
         return vout + self.vid(vout)
 
-    def transfer(self, q, vout, vin, vdac, noise_p1=0.0, noise_p2=0.0, previous=-VREF):
+    def transfer(self, q, vout, vin, vdac, noise_p1=0.0, noise_p2=0.0, previous=-VREF, state=0.0):
         """One clock: hold in p1 with vout, then the p2 transfer. Returns q and vout at the end of p2.
 
-        previous is the DAC level of the clock before, whose p2 ended this clock's hold.
+        previous is the DAC level of the clock before, whose p2 ended this clock's hold, and state the
+        clock's chop state.
         """
         if self.drop is not None:
             q -= self.drop(vout)
         q += self.offsets[1] if previous > 0 else self.offsets[0]
+        q += self.chop * state
         vg_p1 = noise_p1 - self.vid(vout)
         target = self.solve(q + self.input_ratio * vin - self.dac_ratio * vdac + self.gain * noise_p2
                             - self.ratio * self.parasitic * vg_p1)
@@ -160,14 +173,15 @@ class Integrator:
 
 
 def fit_clock(integrator, clock):
-    """Input and DAC gains and offsets that bring the integrator's settled clocks onto the measured ones.
+    """Input and DAC gains, offsets and the chop term that bring the integrator's settled clocks onto the measured ones.
 
     clock holds, for each measured clock, drive = vin - vdac, the settled output before and after, the
-    clock's DAC level and the one before it. The difference between the measured output and the
-    integrator's own is fitted by least squares as (input gain - 1) ratio vin - (DAC gain - 1) ratio vdac
-    plus one offset after each DAC level.
+    clock's DAC level, the one before it and, where the bench ran a chopper, the clock's chop state. The
+    difference between the measured output and the integrator's own is fitted by least squares as
+    (input gain - 1) ratio vin - (DAC gain - 1) ratio vdac plus one offset after each DAC level, plus the
+    chop term times the chop state. Returns the gains, the offsets and the chop term.
     """
-    drive, before, after, dac, previous = (np.asarray(values, dtype=float) for values in clock)
+    drive, before, after, dac, previous = (np.asarray(values, dtype=float) for values in clock[:5])
     vin = drive + dac
     high = previous > 0
     if len(drive) < 5 or np.ptp(vin) <= 0 or np.ptp(dac) <= 0 or high.all() or not high.any():
@@ -176,18 +190,26 @@ def fit_clock(integrator, clock):
     for v, d, b, a in zip(vin, dac, before, after):
         _, predicted = integrator.transfer(integrator.held(b), b, v, d)
         error.append(a - predicted)
-    design = np.column_stack([integrator.ratio * vin, -integrator.ratio * dac, ~high, high]).astype(float)
-    (input_slope, dac_slope, low_offset, high_offset), *_ = np.linalg.lstsq(design, np.asarray(error), rcond=None)
-    return (1 + input_slope, 1 + dac_slope), (low_offset, high_offset)
+    columns = [integrator.ratio * vin, -integrator.ratio * dac, ~high, high]
+    if len(clock) > 5:
+        state = np.asarray(clock[5], dtype=float)
+        if len(drive) < 6 or not np.all(np.abs(state) == 1) or abs(state.sum()) == len(state):
+            raise ModelDataError("the chop states must be +1 or -1, both present, over six or more clocks")
+        columns.append(state)
+    design = np.column_stack(columns).astype(float)
+    solution, *_ = np.linalg.lstsq(design, np.asarray(error), rcond=None)
+    input_slope, dac_slope, low_offset, high_offset = solution[:4]
+    chop = solution[4] if len(solution) > 4 else 0.0
+    return (1 + input_slope, 1 + dac_slope), (low_offset, high_offset), chop
 
 
 def calibrated(ratio, dc, settle, clock, parasitic=0.0, capacitance=None):
-    """An integrator whose gains and offsets per clock follow the measured whole clocks."""
+    """An integrator whose gains, offsets and chop term per clock follow the measured whole clocks."""
     vout, vid, leak = dc
     plain = Integrator(ratio, vout, vid, leak, parasitic=parasitic, capacitance=capacitance)
-    gains, offsets = fit_clock(plain, clock)
+    gains, offsets, chop = fit_clock(plain, clock)
     return Integrator(ratio, vout, vid, leak, *settle, parasitic=parasitic, capacitance=capacitance,
-                      gains=gains, offsets=offsets)
+                      gains=gains, offsets=offsets, chop=chop)
 
 
 def first_integrator(dc, settle, clock, cvg):
@@ -201,7 +223,7 @@ def first_from_data(data):
         raise ModelDataError(f"cvg1_f of {cvg} F is no capacitance of the virtual ground")
     return first_integrator(_checked_curve(data, "int1_dc", ("vout", "vid", "leak")),
                             _checked_pair(data, "int1_settle", "step", "residual"),
-                            _checked_curve(data, "int1_clock", CLOCK_KEYS), cvg)
+                            _checked_clock(data, "int1_clock"), cvg)
 
 
 class Corner:
@@ -215,8 +237,8 @@ class Corner:
         self.int2_dc = _checked_curve(data, "int2_dc", ("vout", "vid", "leak"))
         self.int1_settle = _checked_pair(data, "int1_settle", "step", "residual")
         self.int2_settle = _checked_pair(data, "int2_settle", "step", "residual")
-        self.int1_clock = _checked_curve(data, "int1_clock", CLOCK_KEYS)
-        self.int2_clock = _checked_curve(data, "int2_clock", CLOCK_KEYS)
+        self.int1_clock = _checked_clock(data, "int1_clock")
+        self.int2_clock = _checked_clock(data, "int2_clock")
         self.cvg1 = _checked_number(data, "cvg1_f")
         if not 0 <= self.cvg1 < 1e-11:
             raise ModelDataError(f"cvg1_f of {self.cvg1} F is no capacitance of the virtual ground")
@@ -232,6 +254,7 @@ class Corner:
                 "white": 1e-9 * _checked_number(block, "white_nv"),
                 "closed_bw_p1": _checked_number(block, "closed_bw_p1_hz"),
                 "closed_bw_p2": _checked_number(block, "closed_bw_p2_hz"),
+                "chopped": FIRST_CHOPPED,
             }
             if np.any(freq <= 0) or np.any(density <= 0):
                 raise ModelDataError("ota1_noise: frequencies and densities must be positive")
@@ -260,12 +283,15 @@ def flicker_psd(noise):
     """The first OTA's input noise density above its white level, V^2/Hz.
 
     Below FS/2 the loop sees this part alike at the ends of both phases, so one sequence serves both.
+    A chopped OTA's bench runs in one chop state, and its flicker lies about FS/2 in the loop, so none is kept.
     """
     log_freq = np.log(noise["freq"])
     log_density = np.log(noise["density"])
     white = noise["white"]
 
     def psd(freq):
+        if noise.get("chopped"):
+            return np.zeros(np.shape(freq))
         density = np.exp(np.interp(np.log(freq), log_freq, log_density))
         return np.maximum(density ** 2 - white ** 2, 0.0)
 
@@ -311,6 +337,7 @@ def run_loop(vin, first, second, comparator_offset=0.0, kickback=0.0, noise_p1=N
     q2, v2 = second.reset()
     bits = bytearray(clocks)
     previous = -VREF  # the reset clocks have the forced bit
+    state = 1.0  # the settling benches number the clock of n = 0 as 1, and record chop state +1 on even clocks
 
     for n in range(clocks + 1):
         if n == 0:
@@ -323,8 +350,9 @@ def run_loop(vin, first, second, comparator_offset=0.0, kickback=0.0, noise_p1=N
 
         # both integrators in p2, the second from v1 as it held through p1
         held_v1 = v1
-        q1, v1 = first.transfer(q1, v1, vin[n], vdac, noise_p1[n], noise_p2[n], previous)
-        q2, v2 = second.transfer(q2, v2, held_v1 + second_noise[n], vdac, previous=previous)
+        state = -state
+        q1, v1 = first.transfer(q1, v1, vin[n], vdac, noise_p1[n], noise_p2[n], previous, state)
+        q2, v2 = second.transfer(q2, v2, held_v1 + second_noise[n], vdac, previous=previous, state=state)
         previous = vdac
         if trace is not None:
             trace.append(v1)

@@ -212,6 +212,7 @@ def report_sndr(corner, clocks, seeds):
         print(f"{name}_uv = {1e6 * value:.3f}")
     if corner.noise is not None:
         print(f"vg_ratio = {corner.cvg1 / model.CS1:.3f}")
+    print(f"int1_chop_uv = {1e6 * corner.integrators()[0].chop:.2f}")
     print(f"the SNDR is taken on the mean powers of {len(seeds)} records; its noise terms are estimates from .noise")
 
 

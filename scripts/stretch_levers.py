@@ -16,7 +16,7 @@ def scaled(corner, capacitors=1.0, pair=1.0, chopped=False):
 
     The OTA's closed-loop bandwidth in each phase follows its feedback factor, Ci1 / (Ci1 + Cvg) in p1 and
     Ci1 / (Ci1 + Cs1 + Cvg) in p2. The pair's flicker power goes as one over its area and its share of Cvg
-    with its area. A chopper takes the flicker out.
+    with its area. A chopper takes the flicker out, and without one the bench's flicker is kept.
     """
     changed = copy.copy(corner)
     cvg = WIRING_F + (corner.cvg1 - WIRING_F) * pair
@@ -29,6 +29,7 @@ def scaled(corner, capacitors=1.0, pair=1.0, chopped=False):
     flicker = np.maximum(noise["density"] ** 2 - white ** 2, 0.0)
     flicker = 0.0 * flicker if chopped else flicker / pair
     noise["density"] = np.sqrt(flicker + white ** 2)
+    noise["chopped"] = chopped
     changed.noise = noise
     return changed, cs, ci
 

@@ -128,7 +128,7 @@ class PassThrough:
     def reset(self):
         return 0.0, 0.0
 
-    def transfer(self, q, vout, vin, vdac, noise_p1=0.0, noise_p2=0.0, previous=0.0):
+    def transfer(self, q, vout, vin, vdac, noise_p1=0.0, noise_p2=0.0, previous=0.0, state=0.0):
         return vin, vin
 
 
@@ -283,8 +283,9 @@ def test_folded_noise_of_both_phases_in_band():
     assert np.var(steps / 0.5) == pytest.approx(5 * sample, rel=0.05)
 
 
-def test_noise_through_the_loop():
+def test_noise_through_the_loop(monkeypatch):
     # white input noise of 1 uV/sqrt(Hz) gives 44.7 uV in 2 kHz, beside 5.7 uV of kT/C at 27 C
+    monkeypatch.setattr(model, "FIRST_CHOPPED", False)
     data = corner_data(gain=1e6)
     data["ota1_noise"] = {"freq": [1.0, 1e7], "density": [1e-6, 1e-6], "white_nv": 1e-3,
                           "closed_bw_p1_hz": 1.0, "closed_bw_p2_hz": 1.0, "inband_uv": 44.7}
@@ -489,3 +490,52 @@ def test_predicted_steps_follow_the_integrator():
     bits = [0, 0, 1]
     predicted = model.predict_steps(integrator, vout, vin, bits)
     assert predicted == pytest.approx([0.0 + 0.5 * (-0.3 + 0.5), 0.1 + 0.5 * (0.2 - 0.5)])
+
+
+# CHOPPER
+
+def test_chopper_takes_the_flicker_out():
+    # the density of test_noise_through_the_loop lies wholly above its white level, so a chopped OTA leaves kT/C alone
+    data = corner_data(gain=1e6)
+    data["ota1_noise"] = {"freq": [1.0, 1e7], "density": [1e-6, 1e-6], "white_nv": 1e-3,
+                          "closed_bw_p1_hz": 1.0, "closed_bw_p2_hz": 1.0, "inband_uv": 44.7}
+    corner = model.Corner(data)
+    assert corner.noise["chopped"] is model.FIRST_CHOPPED
+    corner.noise["chopped"] = True
+    flicker = model.flicker_psd(corner.noise)
+    assert flicker(np.array([1.0, 1e3])) == pytest.approx([0.0, 0.0])
+    bits, bin_index = model.modulate(corner, 2 ** 19, seed=3)
+    expected = 1e6 * model.ktc_sigma(model.CS1, 27) / math.sqrt(model.OSR)
+    assert model.analyse(model.bipolar(bits), bin_index, flicker)["noise_uv"] == pytest.approx(expected, rel=0.06)
+
+
+def test_clock_fit_finds_the_chop_term():
+    # +40 uV in chop state +1 and -40 uV in state -1, beside the offsets of test_clock_fit
+    data = corner_data(gain=1e6)
+    previous = [-0.5] + CLOCK_DAC[:-1]
+    state = [1.0, -1.0, 1.0, -1.0, 1.0, -1.0]
+    after = [b + 0.5 * (v - d) + (30e-6 if p > 0 else -20e-6) + 40e-6 * c
+             for v, d, b, p, c in zip(CLOCK_VIN, CLOCK_DAC, CLOCK_BEFORE, previous, state)]
+    data["int1_clock"] = dict(clock_table(after), chop=state)
+    first, second = model.Corner(data).integrators()
+    assert first.chop == pytest.approx(40e-6, abs=1e-7)
+    assert first.offsets == pytest.approx((-20e-6, 30e-6), abs=1e-6)
+    assert second.chop == 0.0
+
+
+def test_chop_states_must_alternate():
+    data = corner_data()
+    data["int1_clock"] = dict(data["int1_clock"], chop=[1.0] * 6)
+    with pytest.raises(model.ModelDataError, match="chop states"):
+        model.Corner(data).integrators()
+
+
+def test_chop_term_alternates_in_the_loop():
+    # a chop term alone moves v1 by +c and -c on alternate clocks, starting with state -1 at n = 0
+    first = model.Integrator(0.5, chop=1e-3)
+    trace = []
+    model.run_loop(np.zeros(9), first, model.Integrator(0.5), trace=trace)
+    ideal = []
+    model.run_loop(np.zeros(9), model.Integrator(0.5), model.Integrator(0.5), trace=ideal)
+    difference = np.array(trace) - np.array(ideal)
+    assert difference[:4] == pytest.approx([-1e-3, 0.0, -1e-3, 0.0], abs=1e-12)

@@ -28,7 +28,7 @@ Vlow low 0 0
 * FIRST INTEGRATOR, LEAVES
 Xdec p1d p2d bit rstb low low low en_in enb_in en_cm123 enb_cm123 en_cm4 enb_cm4 en_rp123 enb_rp123 en_rn123 enb_rn123 en_rp4 enb_rp4 en_rn4 enb_rn4 rst dbit dbitb vdd 0 decode1
 Xsc vin vcm vrefp vrefn inn out p1 p2 en_in enb_in en_cm123 enb_cm123 en_cm4 enb_cm4 en_rp123 enb_rp123 en_rn123 enb_rn123 en_rp4 enb_rp4 en_rn4 enb_rn4 rst vdd 0 sc_int1
-Xota vcm inn out ib1 vdd 0 ota
+Xota vcm inn out ib1 vdd 0 vdd 0 ota
 
 * DC LOOP
 * The output sits at inn - vshift. Whatever the switches leak into vg returns to the output through Lfb, so i(vshift) is that leakage.

@@ -38,9 +38,9 @@ Vbit bit_src 0 pwl(@BIT_PWL@)
 Rbit bit_src bit 1k
 
 * FIRST INTEGRATOR
-Xclock clk p1 p1d p2 p2d vdd 0 clockgen
+Xclock clk p1 p1d p2 p2d ch1 ch2 vdd 0 clockgen
 Xbias ib1 ib2 vdd 0 ibias
-Xint1 vin vcm vrefp vrefn out p1 p1d p2 p2d bit rstb low low low dbit dbitb ib1 vdd 0 integrator1
+Xint1 vin vcm vrefp vrefn out p1 p1d p2 p2d bit rstb low low low dbit dbitb ch1 ch2 ib1 vdd 0 integrator1
 
 * SECOND INTEGRATOR AS THE LOAD
 Xint2 out vcm vrefp vrefn v2 p1 p1d p2 p2d dbit dbitb rstb ib2 vdd 0 integrator2

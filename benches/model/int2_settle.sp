@@ -24,7 +24,7 @@ Rmark mark 0 1k
 * Every p2 is held @HOLD_NS@ ns past its normal end, so the settled step is read at the end of the same transfer.
 Vclk_src nclk 0 pulse(0 {vdd} @T0@ 1n 1n @HIGH@ @CYCLE@)
 Rclk nclk clk 50
-Xclk clk p1 p1d p2 p2d vdd 0 clockgen
+Xclk clk p1 p1d p2 p2d ch1 ch2 vdd 0 clockgen
 
 * RESET
 Vrstb_src nrstb 0 pwl(0 0 @RELEASE@ 0 @RELEASE_END@ {vdd})

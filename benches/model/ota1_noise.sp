@@ -13,7 +13,8 @@ Xbias ib1 ib2 vdd 0 ibias
 XMload2 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * DUT, OUTPUT AT VCM
-Xdut vcm inn out ib1 vdd 0 ota
+* Every OTA here rests in chop state ch1, so the density is that of one state and still holds the pair's flicker.
+Xdut vcm inn out ib1 vdd 0 vdd 0 ota
 Lfb out inn 1e9
 Cac inn nac 1
 Vac nac 0 dc 0 ac 1
@@ -44,7 +45,7 @@ Xdec1 p1 low low high low low low en_in1 enb_in1 en_cm123_1 enb_cm123_1 en_cm4_1
 Xsc1 vin vcm vrefp vrefn vg1 out1 p1 low en_in1 enb_in1 en_cm123_1 enb_cm123_1 en_cm4_1 enb_cm4_1 en_rp123_1 enb_rp123_1 en_rn123_1 enb_rn123_1 en_rp4_1 enb_rp4_1 en_rn4_1 enb_rn4_1 rst1 vdd 0 sc_int1
 Xbias1 ibp1 ib2p1 vdd 0 ibias
 XMload1 ib2p1 ib2p1 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xota1 inp vg1 out1 ibp1 vdd 0 ota
+Xota1 inp vg1 out1 ibp1 vdd 0 vdd 0 ota
 Lfb1 out1 vg1 1e9
 XCs2p1 out1 vcm sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 
@@ -53,7 +54,7 @@ Xdec2 low high low high low low low en_in2 enb_in2 en_cm123_2 enb_cm123_2 en_cm4
 Xsc2 vin vcm vrefp vrefn vg2 out2 low high en_in2 enb_in2 en_cm123_2 enb_cm123_2 en_cm4_2 enb_cm4_2 en_rp123_2 enb_rp123_2 en_rn123_2 enb_rn123_2 en_rp4_2 enb_rp4_2 en_rn4_2 enb_rn4_2 rst2 vdd 0 sc_int1
 Xbias2 ibp2 ib2p2 vdd 0 ibias
 XMload2p2 ib2p2 ib2p2 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xota2 inp vg2 out2 ibp2 vdd 0 ota
+Xota2 inp vg2 out2 ibp2 vdd 0 vdd 0 ota
 Lfb2 out2 vg2 1e9
 
 .control
