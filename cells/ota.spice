@@ -38,8 +38,8 @@ XMS4n g2 ch2 inn vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=1 ad=1.74 as=1.74
 XMS4p g2 ch2b inn vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * INPUT PAIR
-XM1 x1 g1 tail vss sky130_fd_pr__nfet_01v8_lvt w=60 l=4 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74 $ 240 um2, flicker
-XM2 x2 g2 tail vss sky130_fd_pr__nfet_01v8_lvt w=60 l=4 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+XM1 x1 g1 tail vss sky130_fd_pr__nfet_01v8_lvt w=30 l=2 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74 $ 60 um2, W/L kept for gm/Id, the chopper takes the flicker
+XM2 x2 g2 tail vss sky130_fd_pr__nfet_01v8_lvt w=30 l=2 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74
 
 * MIRROR
 * The mirror runs at the current density of M6, so its output drain sits at M6's Vsg and the offset balance holds.
