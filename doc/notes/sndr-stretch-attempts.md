@@ -120,6 +120,8 @@ Rows checked on copy 3b:
 
 The smaller pair lowers the capacitance on the first-stage nodes, so the pole ratio rises back above its built value. The OTA's gain falls by about 1 dB with the shorter channel (64.1 to 63.3 dB at ff_1v98_85, 65.4 to 63.9 dB at ss_1v62_m40 against the built schematic with its own load). The model carries that through the DC curves.
 
+The committed tree (commit a4a6839) gives the same 87.64 dB at ff_1v62_85 as copy 3b. On that tree, int1_step (hibmon_cases.toml, --schematic) follows the transistors' v1 within 0.286 mV at ff_1v62_85 (model_step, at most 1 mV), although its predictions leave out the chop term of 73 uV.
+
 The supply current stays as built. mod_dc at tt_1v80_27 and xin = 0 on the schematics reads 108.2 uA for copy 3b and 108.0 uA for copy 0, well within 150 uA (`signoff sim signoff/hibmon.toml mod_dc --corner tt_1v80_27 --schematic --at xin=0`). The toggle flop and the chopper's switches draw only their switching charge, and the bias is unchanged. The same run counts 128 ones on the transistors against 129 from the model (model_match 1 count, at most 2), where copy 0 counts 128 and 128. Its transient took 259 s of analysis against 213 s for copy 0.
 
 ## Best figure and what drawing it takes
@@ -137,6 +139,6 @@ To draw it:
 
 - Copy 2 at tt_1v80_27 and ff_1v98_85, and copy 3a at every corner but ff_1v62_85.
 - The extracted cells in any attempt, and fs_1v98_85.
-- mod_dc at xin = -0.5 and +0.5 and at the other corners, testmode_zero, the gain words and int1_step (the model against the transistors clock by clock) on the changed tree. int1_step predicts without the chop term, so it will read up to the chop term (73 uV at ff_1v62_85) apart on alternate clocks.
+- mod_dc at xin = -0.5 and +0.5 and at the other corners, testmode_zero, the gain words, and int1_step at corners other than ff_1v62_85.
 - ota_offset with mismatch. The chopper takes the pair's and the mirror's offset to fs/2 in the loop, but ota_offset holds the OTA in one chop state.
 - int2_loop, clock_gap and the remaining rows of hibmon_cases.toml.
