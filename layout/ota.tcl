@@ -1,14 +1,19 @@
 # SIZES
 # Bias, tail and sink units are single fingers. The pair and mirror units are two fingers
-# each, and the second stage is split into an even number of fingers.
+# each, and the second stage is split into an even number of fingers. Every chopper switch
+# and inverter device is one finger.
 set size {
     unit_w     5    unit_l     2
     tail_units 12   sink_units 24
-    pair_w     60   pair_l     4    pair_units   2
+    pair_w     30   pair_l     2    pair_units   2
     mirror_w   90   mirror_l   1    mirror_units 4
     out_w      360  out_l      1    out_fingers  24
     rz_l       2.5
     cc_w       38.8 cc_l       38.8
+    gate_n_w   6    gate_n_l   0.15
+    gate_p_w   12   gate_p_l   0.35
+    swap_w     4    swap_l     0.35
+    inv_n_w    0.84 inv_p_w    1.68 inv_l 0.15
 }
 dict with size {}
 
@@ -17,6 +22,8 @@ file delete -force build/gds/ota.gds
 
 set nfet sky130::sky130_fd_pr__nfet_01v8_lvt
 set pfet sky130::sky130_fd_pr__pfet_01v8_lvt
+set nfet_std sky130::sky130_fd_pr__nfet_01v8
+set pfet_std sky130::sky130_fd_pr__pfet_01v8
 
 # GENERATOR GEOMETRY (um)
 # The generator puts the guard ring's centre line on the cell's fixed bounding box. With gate
@@ -24,12 +31,15 @@ set pfet sky130::sky130_fd_pr__pfet_01v8_lvt
 set plain_gap 0.475                 ;# diffusion to ring centre, side without gate contacts
 set bar_gap {nfet 0.16 pfet 0.205}  ;# diffusion to gate contact bar
 set finger_space 0.29               ;# poly to poly across a contacted strip
+set short_l 0.26                    ;# below this the generator alternates gate contacts top and bottom
+set short_pitch 0.48                ;# and spreads the fingers to this pitch
 set rz_head 1.0                     ;# resistor body end to its contact centre
 set mim_side_max 30.0               ;# largest MIM side the generator takes by default
 
 # WIRES, VIAS AND CLEARANCES (um)
 set m1_half 0.115       ;# generator's strips and gate bar are 0.23 wide
 set m2_half 0.15
+set gate_pad_half 0.185 ;# 0.37 x 0.23 um, metal 1's minimum area
 set trunk_half 0.3
 set pin_half 0.1
 set via1_size 0.26      ;# Magic's contacts include the metal enclosure
@@ -47,6 +57,8 @@ set well_gap 1.0        ;# extra room where the pfet rows and their nwell start
 set ring_margin 0.4     ;# ring centre line to the row's edge
 set trunk_clear 1.13    ;# ring centre line to the nearest trunk
 set trunk_pitch 1.4
+set gate_trunk 2.29     ;# pair gate trunks, between the pair's gate vias
+set inverter_offset 2.0 ;# inverter halves either side of the axis, wells 1.27 um apart
 set rz_pad {0.2 0.3}    ;# half sizes of the metal1 pad on each resistor contact
 set cc_clear 1.5        ;# out trunk to the capacitor cell
 set cc_rise 2.0         ;# resistor's top contact to the capacitor cell
@@ -119,16 +131,21 @@ proc trunk_point {net x y} {
     dict lappend trunk_points $net [list $x $y]
 }
 
-# m2 line from x1 to the trunk of its net, or to a pin position
+# m2 line from x1 to the trunk of its net
 proc line_to {net x1 y} {
-    global trunk_x pin_y m2_half
+    global trunk_x m2_half
     set x2 [dict get $trunk_x $net]
     rect metal2 $x1 [expr {$y - $m2_half}] $x2 [expr {$y + $m2_half}]
-    if {[dict get $trunk_x kind_$net] eq "pin"} {
-        set pin_y($net) $y
-        return
-    }
     trunk_point $net $x2 $y
+}
+
+# m2 line over every via at y, on to the trunk, which may lie among them
+proc bus_line {net xs y} {
+    global trunk_x m2_half
+    set left [expr {[tcl::mathfunc::min {*}$xs] - $m2_half}]
+    set right [expr {[tcl::mathfunc::max {*}$xs] + $m2_half}]
+    rect metal2 $left [expr {$y - $m2_half}] $right [expr {$y + $m2_half}]
+    line_to $net [expr {[dict get $trunk_x $net] < 0 ? $right : $left}] $y
 }
 
 # ROW OF FINGERS
@@ -136,13 +153,16 @@ proc line_to {net x1 y} {
 # Rail strips are joined to the ring below, every other strip net gets an m2 bus.
 # Every live finger is kept in fingers, with its gate, its two strips and its centre.
 set fingers {}
-proc mos_row {cell type w l gates strips y rail {bottom_gates {}}} {
-    global fingers trunk_x plain_gap bar_gap finger_space m1_half m2_half bus_pitch rail_reach tie_reach
+proc mos_row {cell type w l gates strips y rail {bottom_gates {}} {x0 0}} {
+    global fingers trunk_x plain_gap bar_gap finger_space short_l short_pitch m1_half m2_half gate_pad_half bus_pitch rail_reach tie_reach
     set nf [llength $gates]
     set pitch [expr {$l + $finger_space}]
+    if {$nf > 1 && $l < $short_l} { set pitch [expr {max($pitch, $short_pitch)}] }
     set botc [expr {[llength $bottom_gates] > 0}]
-    place $cell 0 $y
+    set type [string range $type 0 3]
+    place $cell $x0 $y
     lassign [fixed_bbox $cell] ring_left ring_low
+    set ring_left [expr {$x0 + $ring_left}]
 
     set ring_y [expr {$y + $ring_low}]
     set diff_bottom [expr {$botc ? $y - $w / 2.0 : $ring_y + $plain_gap}]
@@ -150,7 +170,7 @@ proc mos_row {cell type w l gates strips y rail {bottom_gates {}}} {
     set centre [expr {($diff_bottom + $diff_top) / 2.0}]
     set bar [expr {$diff_top + [dict get $bar_gap $type] + $m1_half}]
     set bar_bottom [expr {$diff_bottom - [dict get $bar_gap $type] - $m1_half}]
-    set strip0 [expr {-$nf / 2.0 * $pitch}]
+    set strip0 [expr {$x0 - $nf / 2.0 * $pitch}]
 
     for {set k 0} {$k < $nf} {incr k} {
         set gate [lindex $gates $k]
@@ -187,15 +207,12 @@ proc mos_row {cell type w l gates strips y rail {bottom_gates {}}} {
             if {$strip eq $net} { lappend xs [expr {$strip0 + $k * $pitch}] }
             incr k
         }
-        set ys [dict get $bus_y $net]
-        if {[dict get $trunk_x $net] < 0} {
-            line_to $net [expr {[tcl::mathfunc::max {*}$xs] + $m2_half}] $ys
-        } else {
-            line_to $net [expr {[tcl::mathfunc::min {*}$xs] - $m2_half}] $ys
-        }
+        bus_line $net $xs [dict get $bus_y $net]
     }
 
     # gates
+    # A contact left without a via is padded out to metal 1's minimum area.
+    set interleaved [expr {$nf > 1 && $l < $short_l}]
     foreach side {top bottom} list [list $gates $bottom_gates] ybar [list $bar $bar_bottom] {
         set xs {}
         set k 0
@@ -205,15 +222,14 @@ proc mos_row {cell type w l gates strips y rail {bottom_gates {}}} {
                 via1 $x $ybar h
                 lappend xs $x
                 set gate_net $net
+            } elseif {$net eq "+" && !$interleaved} {
+                rect metal1 [expr {$x - $gate_pad_half}] [expr {$ybar - $m1_half}] \
+                    [expr {$x + $gate_pad_half}] [expr {$ybar + $m1_half}]
             }
             incr k
         }
         if {$xs eq ""} { continue }
-        if {[dict get $trunk_x $gate_net] < 0} {
-            line_to $gate_net [expr {[tcl::mathfunc::max {*}$xs] + $m2_half}] $ybar
-        } else {
-            line_to $gate_net [expr {[tcl::mathfunc::min {*}$xs] - $m2_half}] $ybar
-        }
+        bus_line $gate_net $xs $ybar
     }
 
     # dummy gates to their outer strip
@@ -290,72 +306,104 @@ lassign [unit_row $lower_order {T tail S out} vss {T ibn S ibn}] lower_gates low
 lassign [unit_row $upper_order {T tail S out} vss {T ibn S ibn}] upper_gates upper_strips
 set bias_gates {- ibn -}
 set bias_strips {vss vss ibn ibn}
-lassign [unit_row [abba [expr {2 * $pair_units}]] {A d1 B d2} tail {A inn B +}] pair_gates pair_strips
-lassign [unit_row [abba [expr {2 * $pair_units}]] {A d1 B d2} tail {A + B inp}] pair_bottom pair_strips
-lassign [unit_row [abba [expr {2 * $mirror_units}]] {A d1 B d2} vdd {A d1 B d1}] mirror_gates mirror_strips
+lassign [unit_row [abba [expr {2 * $pair_units}]] {A x1 B x2} tail {A g1 B +}] pair_gates pair_strips
+lassign [unit_row [abba [expr {2 * $pair_units}]] {A x1 B x2} tail {A + B g2}] pair_bottom pair_strips
+lassign [unit_row [abba [expr {2 * $mirror_units}]] {A x1 B x2} vdd {A mg B mg}] mirror_gates mirror_strips
 lassign [finger_row $out_fingers out vdd d2] out_gates out_strips
+
+# The chopper rows are mirror images about the pair's axis, with g1 and x1 on the left, g2 and
+# x2 on the right, and ch1 swapped for ch2. The input switches share one inn strip on the axis.
+# Short gates take their contacts top and bottom in turn, so ch1 is on top and ch2 below.
+set gate_strips {inp g1 inn g2 inp}
+set swap_strips {d2 x1 mg x2 d2}
 
 set pair_fw [expr {double($pair_w) / (2 * $pair_units)}]
 set mirror_fw [expr {double($mirror_w) / (2 * $mirror_units)}]
 set out_fw [expr {double($out_w) / $out_fingers}]
 
 # ROWS
-# Tail and sink units round the bias diode at the bottom, then the input pair, mirror and second stage.
+# Tail and sink units round the bias diode at the bottom, then the chop inverters' nfets, the
+# input pair, the input switches on both sides of the well edge, the inverters' pfets, the
+# mirror switches, the mirror and the second stage. A row is a list of devices, each given as
+# type, finger width, length, top gates, strips, rail, bottom gates and centre.
+set inverter_left [expr {-$inverter_offset}]
 set rows [list \
-    [list nfet $unit_w $unit_l $lower_gates $lower_strips vss {}] \
-    [list nfet $unit_w $unit_l $bias_gates $bias_strips vss {}] \
-    [list nfet $unit_w $unit_l $upper_gates $upper_strips vss {}] \
-    [list nfet $pair_fw $pair_l $pair_gates $pair_strips vss $pair_bottom] \
-    [list pfet $mirror_fw $mirror_l $mirror_gates $mirror_strips vdd {}] \
-    [list pfet $out_fw $out_l $out_gates $out_strips vdd {}]]
+    [list [list nfet $unit_w $unit_l $lower_gates $lower_strips vss {} 0]] \
+    [list [list nfet $unit_w $unit_l $bias_gates $bias_strips vss {} 0]] \
+    [list [list nfet $unit_w $unit_l $upper_gates $upper_strips vss {} 0]] \
+    [list [list nfet_std $inv_n_w $inv_l {ch1} {ch1b vss} vss {} $inverter_left] \
+          [list nfet_std $inv_n_w $inv_l {ch2} {vss ch2b} vss {} $inverter_offset]] \
+    [list [list nfet $pair_fw $pair_l $pair_gates $pair_strips vss $pair_bottom 0]] \
+    [list [list nfet $gate_n_w $gate_n_l {+ ch1 + ch1} $gate_strips vss {ch2 + ch2 +} 0]] \
+    [list [list pfet $gate_p_w $gate_p_l {+ ch1b + ch1b} $gate_strips vdd {ch2b + ch2b +} 0]] \
+    [list [list pfet_std $inv_p_w $inv_l {ch1} {ch1b vdd} vdd {} $inverter_left] \
+          [list pfet_std $inv_p_w $inv_l {ch2} {vdd ch2b} vdd {} $inverter_offset]] \
+    [list [list pfet $swap_w $swap_l {+ ch1b + ch1b} $swap_strips vdd {ch2b + ch2b +} 0]] \
+    [list [list pfet $mirror_fw $mirror_l $mirror_gates $mirror_strips vdd {} 0]] \
+    [list [list pfet $out_fw $out_l $out_gates $out_strips vdd {} 0]]]
 
-# Full-length side vias crowd the top corners of the ring.
+# Full-length side vias crowd the top corners of the ring, and on the inverters' short rings
+# the bottom corners too.
 load ota -force
 box 0 0 0 0
 set side_via 90
+set short_side_via 70
+set short_ring_w 2.0
 set cells {}
 set ring_x 0
 foreach row $rows {
-    lassign $row type w l gates strips rail bottom_gates
-    set botc [expr {[llength $bottom_gates] > 0}]
-    set cell [generate [set $type] w $w l $l nf [llength $gates] guard 1 topc 1 botc $botc \
-        viagl $side_via viagr $side_via viagb [expr {$botc ? 0 : 100}] viagt 0]
-    lappend cells $cell
-    set ring_x [expr {max($ring_x, [lindex [fixed_bbox $cell] 2])}]
+    set row_cells {}
+    foreach device $row {
+        lassign $device type w l gates strips rail bottom_gates x
+        set botc [expr {[llength $bottom_gates] > 0}]
+        set side [expr {$w < $short_ring_w ? $short_side_via : $side_via}]
+        set cell [generate [set $type] w $w l $l nf [llength $gates] guard 1 topc 1 botc $botc \
+            viagl $side viagr $side viagb [expr {$botc ? 0 : 100}] viagt 0]
+        lappend row_cells $cell
+        set ring_x [expr {max($ring_x, abs($x) + [lindex [fixed_bbox $cell] 2])}]
+    }
+    lappend cells $row_cells
 }
 
 # TRUNKS
-# Left of the rows the bias and rail trunks, right of them the signal trunks, outermost the output.
+# Left of the rows the bias, rail and ch1 trunks, right of them the signal and ch2 trunks,
+# outermost the output. The pair's gates and inn run on short trunks by the axis, because
+# their wiring adds to the virtual ground's capacitance.
 set trunk_x [dict create]
 set i 0
-foreach net {tail ibn vss vdd} {
+foreach net {tail ibn vss vdd inp ch1 ch1b} {
     dict set trunk_x $net [expr {-$ring_x - $trunk_clear - $trunk_pitch * $i}]
-    dict set trunk_x kind_$net trunk
     incr i
 }
-foreach net {inn inp} {
-    dict set trunk_x $net [expr {-$ring_x - $trunk_clear - $trunk_pitch * $i}]
-    dict set trunk_x kind_$net pin
+foreach net {g1 inn g2} x [list [expr {-$gate_trunk}] 0 $gate_trunk] {
+    dict set trunk_x $net $x
 }
 set i 0
-foreach net {d1 d2 out} {
+foreach net {x1 x2 mg d2 ch2 ch2b out} {
     dict set trunk_x $net [expr {$ring_x + $trunk_clear + $trunk_pitch * $i}]
-    dict set trunk_x kind_$net trunk
     incr i
 }
 
 # ROW PLACEMENT
+# The devices of a row share the bottom line of their rings.
 set top 0
 set row_y {}
-foreach row $rows cell $cells {
-    lassign $row type w l gates strips rail bottom_gates
-    lassign [fixed_bbox $cell] - ring_low - ring_high
-    if {$type eq "pfet" && $top > 0 && [lindex $row_y end 0] eq "nfet"} { set top [expr {$top + $well_gap}] }
+foreach row $rows row_cells $cells {
+    set type [lindex $row 0 0]
+    if {[string match pfet* $type] && $top > 0 && [string match nfet* [lindex $row_y end 0]]} {
+        set top [expr {$top + $well_gap}]
+    }
     set row_middle([llength $row_y]) [expr {$top + $row_gap / 2.0}]
-    set y [expr {$top + $row_gap + $ring_margin - $ring_low}]
-    mos_row $cell $type $w $l $gates $strips $y $rail $bottom_gates
+    set row_top $top
+    foreach device $row cell $row_cells {
+        lassign $device type w l gates strips rail bottom_gates x
+        lassign [fixed_bbox $cell] - ring_low - ring_high
+        set y [expr {$top + $row_gap + $ring_margin - $ring_low}]
+        mos_row $cell $type $w $l $gates $strips $y $rail $bottom_gates $x
+        set row_top [expr {max($row_top, $y + $ring_high + $ring_margin)}]
+    }
     lappend row_y [list $type $y]
-    set top [expr {$y + $ring_high + $ring_margin}]
+    set top $row_top
 }
 
 # NULLING RESISTOR AND MILLER CAPACITOR
@@ -413,17 +461,11 @@ proc pin {net layer x y} {
     label $net c $layer
     port make
 }
-foreach net {tail ibn vss vdd d1 d2 out} {
+foreach net {vss vdd ibn out inp inn ch1 ch2} {
     set ys {}
     foreach point [dict get $trunk_points $net] { lappend ys [lindex $point 1] }
-    set trunk_y([set net]) [tcl::mathfunc::min {*}$ys]
+    pin $net metal3 [dict get $trunk_x $net] [tcl::mathfunc::min {*}$ys]
 }
-pin vss metal3 [dict get $trunk_x vss] $trunk_y(vss)
-pin vdd metal3 [dict get $trunk_x vdd] $trunk_y(vdd)
-pin ibn metal3 [dict get $trunk_x ibn] $trunk_y(ibn)
-pin out metal3 [dict get $trunk_x out] $trunk_y(out)
-pin inn metal2 [dict get $trunk_x inn] $pin_y(inn)
-pin inp metal2 [dict get $trunk_x inp] $pin_y(inp)
 
 # MATCHING
 # Each matched set must share its centroid with its partner, taken over the placed fingers.
@@ -462,10 +504,32 @@ proc require_common_centroid {what first second} {
     puts [format "matching: ota %s centroids at (%.3f, %.3f)" $what $x1 $y1]
 }
 
-require_common_centroid "input pair" inn inp
-require_common_centroid "mirror" {d1 d1} {d1 d2}
+# Each chopper switch must lie at the mirror image of its partner across the pair's axis.
+proc require_mirrored {what first second} {
+    global tolerance
+    set axis [lindex [centroid g1] 0]
+    lassign [centroid {*}$first] x1 y1
+    lassign [centroid {*}$second] x2 y2
+    set offset [expr {hypot($x1 + $x2 - 2 * $axis, $y1 - $y2)}]
+    if {$offset > $tolerance} {
+        puts [format "MATCHING FAILED: ota %s off its mirror image by %.3f um, (%.3f, %.3f) against (%.3f, %.3f)" \
+            $what $offset $x1 $y1 $x2 $y2]
+        exit 1
+    }
+    puts [format "matching: ota %s mirrored about x = %.3f" $what $axis]
+}
+
+require_common_centroid "input pair" g1 g2
+require_common_centroid "mirror" {mg x1} {mg x2}
 require_common_centroid "tail and bias" {ibn tail} {ibn ibn}
 require_common_centroid "sink and bias" {ibn out} {ibn ibn}
+require_mirrored "input switches to inn" {ch1 g1} {ch2 g2}
+require_mirrored "input switches to inp" {ch2 g1} {ch1 g2}
+require_mirrored "input switches to inn, pfets" {ch1b g1} {ch2b g2}
+require_mirrored "input switches to inp, pfets" {ch2b g1} {ch1b g2}
+require_mirrored "diode switches" {ch1b mg} {ch2b mg}
+require_mirrored "output switches" {ch2b d2} {ch1b d2}
+require_mirrored "chop inverters" {ch1 ch1b} {ch2 ch2b}
 
 # OUTPUT
 select top cell
