@@ -198,7 +198,7 @@ make layout     # draws ota and sc_int1 in Magic, then DRC, LVS, extraction and 
 | `make plots` | the datasheet's plots in `doc/`, from `make sndr` and the ota_ac and int1_loop runs at the worst corner |
 | `make logic-cases` | rewrites `tests/cases/logic/` from the model |
 
-The whole of `.ci/run` on a clean clone of commit 047ef0f, with an empty HOME, took 26.5 min of wall time on 8 cores and 167.2 min of CPU time (user 165.7, system 1.5, its children included, as `.ci/run` prints at its end), and exited 0 with SIGNOFF PASS for ota, sc_int1, hibmon and hibmon_cases. It shared the machine during its first ten minutes or so with `make sndr` and the plot runs. The 16 whole-modulator runs of mod_dc and testmode_zero took 125 of those CPU minutes, at 372 to 530 s each. That is past the 120 CPU minutes that CI may spend and the 150 at most, so the run time stays on the pending list (see the note on the run time of mod_dc). For the same reason the gain-code bench, which would add two runs of about 1360 s of analysis (tt_1v80_27 and ss_1v62_m40, each two windows long), runs in `make testmode` and not in CI. signoff marked its lock check not applicable there, because no locked copy of the limits sat beside that clone to compare with; `signoff lock` in the project's own checkout passes.
+The whole of `.ci/run` on a clean clone of commit 6cde5b9, with an empty HOME, took 22.4 min of wall time on 8 cores and 119.4 min of CPU time (user 118.2, system 1.3, its children included, as `.ci/run` prints at its end), and exited 0 with SIGNOFF PASS for ota, sc_int1, hibmon and hibmon_cases. It shared the machine with other simulations. The 16 whole-modulator runs of mod_dc and testmode_zero took 85 of those CPU minutes, at 240 to 386 s each (the first eight, started together, took the longest). CI may spend 120 CPU minutes and 150 at most. The whole-modulator decks simulate identical parallel units as one instance, and the benches of one signoff run share their block simulations (see the note on the run time of mod_dc). Run alone, the slowest mod_dc run (ss_1v62_m40, 0 Vref) took 246.8 s and testmode_zero at tt_1v80_27 278.8 s, within the 300 s that a whole-modulator run may take to enter CI, and above the 240 s aim. The gain-code bench, which would add two runs of about two windows each (tt_1v80_27 and ss_1v62_m40), runs in `make testmode` and not in CI, because CI has no room for it under 120 CPU minutes. signoff marked its lock check not applicable there, because no locked copy of the limits sat beside that clone to compare with; `signoff lock` in the project's own checkout passes.
 
 ## Layout of the repository
 
