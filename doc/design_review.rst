@@ -1,7 +1,7 @@
 Design review
 =============
 
-We keep one row for each finding of the hibmon design review and for each case of the second review of the plan. The fix is in the design already, and the last column names the bench, row or test that watches it. Figures are from ``signoff sim`` runs of the schematic at the corner named.
+We keep one row for each finding of the hibmon design review and of the reviews that followed it. The fix is in the design already, and the last column names the bench, row or test that watches it. Unless a row names another run, its figures are from the CI run of commit 6cde5b9 (``.ci/run`` on a clean clone), with ota and sc_int1 extracted and the other cells as schematics.
 
 Findings
 --------
@@ -18,13 +18,13 @@ Findings
    * - 1
      - A plain pfet_01v8 mirror leaves the input pair in triode at ss_1v62_m40.
      - critical
-     - Mirror and second stage are pfet_01v8_lvt. The pair keeps 689 mV of Vds at ss_1v62_m40 (ota_ac).
+     - Mirror and second stage are pfet_01v8_lvt. The pair keeps 705 mV of Vds at ss_1v62_m40 (ota_ac vds_pair_mv).
      - ota_gain at every corner. ota_ac prints vds_pair_mv.
    * - 2
      - The output swing was sized at the easy corner, so integrator 1 clips at ff, 85 C, 1.62 V.
      - critical
      - Corner ff_1v62_85 added. Output devices run in weak inversion, and ota_ac prints the gain with the output at VCM and VCM +/- 0.69 V.
-     - ota_ac (gain_high_db, gain_low_db, vsat_out_p_mv, vsat_out_n_mv), count_error and sndr at ff_1v62_85. At ff_1v62_85 the swing gain (42.1 dB against 50 dB) and the PMOS saturation voltage (108 mV against 90 mV) are still short (pending).
+     - ota_ac (gain_high_db, gain_low_db, vsat_out_p_mv, vsat_out_n_mv), count_error and sndr at ff_1v62_85. At ff_1v62_85 the gain at VCM + 0.68 V (44.9 dB against the 50 dB budget) and the PMOS saturation voltage (107 mV against 90 mV, ``make ota-op`` at commit ec5bcd0) are still short and stand in ``signoff/pending``. The model takes the whole DC curve.
    * - 3
      - The top-plate switches lose conductance in p2 at ss_1v62_m40.
      - major
@@ -38,18 +38,18 @@ Findings
    * - 5
      - An output pole at four times the crossover does not meet pole_split.
      - major
-     - Sized for p1. A nulling resistor of 7.5 kohm puts the compensation zero beyond the crossover.
-     - loop_pm and pole_split, both phases, printing the worse. int1_loop prints fc, margin and ratio for each phase. The mirror pole is only estimated from the operating point, at 10 to 12 times the p1 crossover against 15 (pending).
+     - Sized for p1. A res_high_po_0p35 nulling resistor in series with the 3 pF Miller capacitor moves the compensation zero. pole_split is 4.63 at worst (ff_1v98_85).
+     - loop_pm and pole_split, both phases, printing the worse. int1_loop prints fc, margin and ratio for each phase. The mirror pole is not simulated on its own, and its 15-times target stays in ``signoff/pending``.
    * - 6
      - The noise budget left out flicker noise.
      - major
-     - Pair devices of 120 um2 each. ota_ac integrates the input-referred ``.noise`` density from 15.6 Hz to 2 kHz.
-     - ota_ac noise_in_uv, and sndr, whose model takes the OTA's .noise density and its folded white term at each corner.
+     - Pair devices of 240 um2 each. The model integrates the first OTA's input-referred ``.noise`` density from 1 Hz to 2 kHz: 4.1 to 4.8 uV over the four corners (model_sndr ota_flicker_uv).
+     - sndr (mean of 16 seeds): 84.51, 85.95, 83.48 and 83.44 dB at tt_1v80_27, ss_1v62_m40, ff_1v98_85 and ff_1v62_85. The stretch row of 86 dB is missed and stands in ``signoff/pending``.
    * - 7
      - The CPU budget for CI did not close.
      - major
-     - Whole-modulator benches save four nodes and the supply current, and print the analysis time.
-     - mod_dc analysis_s in the README.
+     - See B7. The whole-modulator benches print their analysis time, and ``.ci/run`` prints its CPU time: 119.4 minutes.
+     - mod_dc and testmode_zero analysis_s, and the CPU time in the README.
    * - 8
      - The gain word is not 192, and gain mode drives both integrators into the rails.
      - minor
@@ -58,7 +58,7 @@ Findings
    * - 9
      - The count budget has less room than it seems.
      - minor
-     - OTA systematic offset is 1.3 to 3.7 mV over the corners (ota_ac offset_mv), and the pair is long to cut DIBL.
+     - The OTA's systematic offset is -0.07 to 0.27 mV over the five corners of the project's own configuration (ota_systematic_offset), its random offset 1.43 mV (sigma of 30 seeds, ota_offset), and the pair is long to cut DIBL.
      - count_error, zero_code, the zero-code goal, model_match.
 
 Cases from the second review
@@ -107,7 +107,7 @@ The first cut was reviewed from its netlists, its whole-modulator waveforms and 
    * - R2
      - At ss_1v62_m40 the p2 virtual-ground switch of sc_int1 nearly closes under body effect while the top plate is kicked up to 0.68 V above VCM, and the transfer leaves 4e-4 to 1.1e-3 of the step, more for larger steps.
      - major
-     - The kick itself was not the limit. With a tail current above the sink current, the first OTA's output first rose and then slewed down on the sink alone. The sink now carries twice the tail current, the Miller capacitor is 3 pF and the bias units are short. XMT2 stays at 6 um, because wider switches leak more at 85 C. The spread is 136 ppm at ss_1v62_m40 and at most 14 ppm elsewhere, with the drawn cells.
+     - The kick itself was not the limit. With a tail current above the sink current, the first OTA's output first rose and then slewed down on the sink alone. The sink now carries twice the tail current, the Miller capacitor is 3 pF and the bias units are short. XMT2 stays at 6 um, because wider switches leak more at 85 C. The spread is 138 ppm at ss_1v62_m40 and at most 13 ppm elsewhere, with the drawn cells.
      - switch_settle, rebuilt with the real OTA, bias and clockgen phases, and the switch_residual row (spread of the residual fraction over eight steps of both signs, at most 200 ppm).
    * - R3
      - The second integrator reused the first OTA at half the bias, with a p2 crossover of 1.11 to 1.19 MHz and 5 to 7 % of the step left at ss_1v62_m40.
@@ -117,8 +117,8 @@ The first cut was reviewed from its netlists, its whole-modulator waveforms and 
    * - R4
      - The OTA's folded white noise is as large as its in-band figure, and the mirror gives more than half of the flicker. The estimate was 85.4 dB at ff_1v62_85.
      - major
-     - Pair and mirror area, Miller capacitor and current traded against settling. ota_ac prints white_nv and folded_uv beside noise_in_uv. The OTA terms together are 4.3 to 5.6 uV against the 4.5 uV aim (pending).
-     - The noise note in doc/notes (a table per corner). sndr waits for the model.
+     - Pair and mirror area, Miller capacitor and current traded against settling. ota_ac prints white_nv and folded_uv beside noise_in_uv. With the virtual ground's white-noise gain (C3) the OTA's folded term is 5.7 to 8.6 uV and its flicker 4.1 to 4.8 uV (model_sndr), against the 4.5 uV aim (pending).
+     - The noise note in doc/notes, and sndr from model_sndr at every corner.
    * - R5
      - The loop benches measured at VCM only.
      - major
@@ -172,13 +172,13 @@ The first cut was reviewed from its netlists, its whole-modulator waveforms and 
    * - F9
      - CI's time did not close with every planned run.
      - minor
-     - model_count runs only the block simulations that a count needs (DC curves, settling and the comparator) beside its two transistor runs, and the gain-code bench runs in ``make testmode`` outside CI, because the whole-modulator runs alone take CI past 30 minutes (see the README).
-     - The CI wall time in the README and the cpu_time row of ``signoff/pending``.
+     - mod_dc runs the block simulations that a count needs beside its transistor run, and the gain-code bench runs in ``make testmode`` outside CI, because CI has no room for its two runs under 120 CPU minutes (see the README).
+     - The CPU time in the README and the gain_code_ci row of ``signoff/pending``.
 
 Review of the built modulator
 -----------------------------
 
-The built modulator was reviewed from its netlists and layouts, whole-modulator transients with the integrators' outputs saved, a sweep of the leakage into the first virtual ground, the model over 30 noise seeds and against an independent loop, and one-line mutants of the model. The rows below are numbered as that review's findings. Finding 6 (the crossing passives), and findings 8 to 10 (the records, the controller's bench and the layout checks), are not yet taken up and stand in ``signoff/pending``.
+The built modulator was reviewed from its netlists and layouts, whole-modulator transients with the integrators' outputs saved, a sweep of the leakage into the first virtual ground, the model over 30 noise seeds and against an independent loop, and one-line mutants of the model, the controller and the layout scripts. The rows below are numbered as that review's findings.
 
 .. list-table::
    :header-rows: 1
@@ -214,11 +214,31 @@ The built modulator was reviewed from its netlists and layouts, whole-modulator 
      - major
      - A known-answer test for each term, worked from its equation, and the first-order test now runs the model's loop with the second integrator bypassed. A tie on v2 decides 0, and the tests that meet a tie say so.
      - ``tests/test_model.py``, section on known answers.
+   * - B6
+     - The pending row on crossing passives blamed signoff, which takes resistors high with capacitors low. The crossing script wrote res and cap equal, so the two split crossings ran with both passives high and both low.
+     - major
+     - ``hibmon/crossings.py`` gives each crossing its own res and cap and refuses one that names only one of them. Both split crossings meet every row (see the crossing record).
+     - ``tests/test_crossings.py`` and ``make crossings``.
    * - B7
      - CI ran 24 whole-modulator runs of 441 to 724 s, about 180 CPU minutes, where a later machine may have two cores.
      - major
-     - model_count's transistor runs are now mod_dc's, so one command bench gives the count, the supply current and the model's count (16 runs left). The run was profiled, and KLU is set in both whole-modulator decks, with trtol = 2 in mod_dc's. The block benches without a deciding latch use KLU and the default trtol. ``.ci/run`` prints its CPU time.
-     - The CPU time in the README, and the cpu_time row of ``signoff/pending`` while a run stays above 300 s.
+     - model_count's transistor runs are now mod_dc's, so one command bench gives the count, the supply current and the model's count (16 runs left). The run was profiled. Both whole-modulator decks use KLU and trtol = 2 (testmode_zero's through ``xtrtol``) and simulate identical parallel units as one instance, and the benches of one signoff run share their block simulations at each corner. Run alone, mod_dc takes 246.8 s at its slowest and testmode_zero 278.8 s, within the 300 s ceiling. ``.ci/run`` prints its CPU time, 119.4 minutes.
+     - The CPU time in the README, and the cpu_time row of ``signoff/pending`` while a run stays above the 240 s aim.
+   * - B8
+     - The records described an older design: the pair as 120 um2, an OTA offset of 1.3 to 3.7 mV, 42.1 dB at the swing's peak, and an sndr row waiting for the model.
+     - minor
+     - The review table, the crossing record and the mismatch record were rewritten from named runs at the head, and every figure of the README and the datasheet names its run.
+     - Read against the runs named.
+   * - B9
+     - The controller's bench never saw WORD[8], the end codes or a shifted window: every expected word was 224 or less and every sequence periodic, so a WORD cut to eight bits and a window end that wins over a restart passed. The flow timed the outputs against the rising edge, and the co-simulation read an unknown WORD bit as 0.
+     - minor
+     - ``make logic-cases`` writes +1.0 Vref (256), a stuck-low DOUT (0) and +0.3 Vref, whose word changes when the window shifts by one clock. The flow times TM_SHORT, TM_CAL, TM_POL and RSTB against the CLK fall, from 0.3 ns to 100 ns after it, and reports their routed delays (0.63 to 0.97 ns fast, 1.74 to 2.71 ns slow). The readout bridge shows an unknown WORD bit at VDD/2, which ``hibmon/testmode.py`` refuses.
+     - logic_failures with the planted faults ``ctrl_word_eight_bits`` and ``ctrl_end_over_restart``, flow_setup_slack and flow_hold_slack, word_latch (0 at every corner), and the pytest case on the readout bridge.
+   * - B10
+     - Reordering the pair and the mirror from ABBA to AABB passed DRC and LVS, and Magic adds metal4-to-metal3 coupling over each MIM capacitor on top of the kit's model.
+     - minor
+     - Each layout script computes the centroids of the pair halves, the mirror halves and the tail and sink units against the bias diode (ota), and of the Cs quarters against the Ci units (sc_int1), from the placed devices, and stops with no GDS if they differ by more than 1 nm. The tail and sink units now interleave round the bias diode. On a lone capacitor the coupling is 11.4 fF on a 250.6 fF unit (4.56 %) and 130.9 fF on the 3.04 pF Miller capacitor (4.31 %), counted twice because the tech file does not treat the MIM top plate as a shield (``make mim-coupling``).
+     - The planted fault ``tests/faults/ota_pair_aabb.patch`` in ``signoff/ota.toml``, and the mim_coupling row of ``signoff/pending``.
 
 Review of the changed plan
 --------------------------
@@ -252,3 +272,8 @@ Review of the changed plan
      - major
      - As B7. Rows that read a whole-modulator run stay in ``signoff/hibmon.toml`` beside it.
      - The CPU time in the README and ``signoff/pending``.
+   * - C5
+     - The restart cases never reached a window's end: a SEL edge 500 ns after a window's last edge restarts three clocks on, inside the next reset.
+     - major
+     - Cases with SEL edges 500 ns after the fall three and two clocks before a window's last edge. The first restarts on that edge and no word is written. The second lets the window write its word, and the restart follows one edge later.
+     - logic_failures, and the planted fault ``ctrl_end_over_restart``.
