@@ -73,6 +73,10 @@ Latency from the pin edge, where d is the time from the pin edge to the next fal
 | test falls | done, word and pol cleared | at once | |
 | test falls | tm_short, tm_cal, tm_pol low, rstb high | d/T | up to 1 clock |
 
+SEL passes two synchroniser flops, and the restart acts on the third falling edge of clk after a SEL edge. A window that ends on the first or second falling edge still completes, with the old selection's word and done high. From the third falling edge done is low, and the next word written, with done, belongs to the new selection. When TEST falls, done, word and pol clear at once, and the core lines return to normal operation on the first falling edge of clk, so within one clock while clk runs. These registers have no asynchronous reset, so with clk stopped the lines hold their last levels.
+
+The co-simulation reads WORD through a bridge that shows an unknown bit at VDD/2, which the test-mode check refuses. ngspice's Icarus link passes only changes of value, so a bit that is unknown from power-up and never changes still reads 0, and done and pol keep reading an unknown as low.
+
 The log of `make logic` on commit 0ce536b (`build/logic_sim/logic_sim.log`) shows 260.017 clocks from a pin edge 960 ns after a falling edge and 260.990 clocks from one 10 ns after.
 
 ## Results
@@ -168,6 +172,8 @@ Drawn cells, each signed off by its own configuration of kind analog:
 
 ![ota layout](doc/ota_layout.png) ![sc_int1 layout](doc/sc_int1_layout.png)
 
+Each layout script checks its own matching and stops with MATCHING FAILED and no GDS if it breaks: the input pair halves, the mirror halves, and the tail and sink units against the bias diode in `layout/ota.tcl`, and the Cs quarters against the Ci units in `layout/sc_int1.tcl`. In the OTA the tail and sink units interleave round the bias diode in the rows above and below it. The planted fault `tests/faults/ota_pair_aabb.patch` draws the pair AABB, which DRC and LVS accept and the script refuses. Magic's extraction counts the metal4-to-metal3 coupling over each MIM capacitor on top of the kit's model (4.3 to 4.6 %, `make mim-coupling`), which leaves the ratios of like units as they are and reads the Miller capacitor 4.3 % high (pending).
+
 The crossing corners are in `doc/crossings.md`, and the mismatch runs in `doc/mismatch.md`.
 
 ## Running
@@ -190,6 +196,7 @@ make layout     # draws ota and sc_int1 in Magic, then DRC, LVS, extraction and 
 | `make crossings` | the short benches at the eleven crossing corners, from a configuration written into `build/`, outside CI |
 | `make ota-op` | the first OTA's saturation voltages on the schematic, outside CI |
 | `make pictures` | the layout pictures in `doc/`, drawn by KLayout's Python module |
+| `make mim-coupling` | a lone MIM unit and the Miller capacitor, extracted and compared with the kit's model |
 | `make rtl` | checks the controller with Yosys and compiles it and its d_cosim wrapper with Icarus |
 | `make logic` | logic_sim, the controller's self-checking testbench around the model's bit streams |
 | `make flow` | logic_flow, the controller through OpenROAD on sky130hd at its slow and fast corners |
@@ -212,7 +219,7 @@ The whole of `.ci/run` on a clean clone of commit 6cde5b9, with an empty HOME, t
 | `rtl/` | the test-mode controller, its testbench and its d_cosim wrapper |
 | `flow/` | OpenROAD-flow-scripts configuration and constraints of the controller |
 | `hibmon/` | Python: the loop model and its benches, the block simulations behind it, the ones count of a transistor run, the test-mode records, the logic bench and flow scripts, and the crossing-corner configuration |
-| `scripts/` | the layout picture and datasheet plot scripts, and the model's pricing of the stretch levers |
+| `scripts/` | the layout picture and datasheet plot scripts, the model's pricing of the stretch levers, and the lone-MIM extraction check |
 | `signoff/` | configurations, the locked limits and the pending list |
 | `tests/` | pytest tests and the planted faults |
 | `doc/` | datasheet, design review table, crossings, mismatch, notes on design failures, plots |
