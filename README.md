@@ -73,6 +73,10 @@ Latency from the pin edge, where d is the time from the pin edge to the next fal
 | test falls | done, word and pol cleared | at once | |
 | test falls | tm_short, tm_cal, tm_pol low, rstb high | d/T | up to 1 clock |
 
+SEL passes two synchroniser flops, and the restart acts on the third falling edge of clk after a SEL edge. A window that ends on the first or second falling edge still completes, with the old selection's word and done high. From the third falling edge done is low, and the next word written, with done, belongs to the new selection. When TEST falls, done, word and pol clear at once, and the core lines return to normal operation on the first falling edge of clk, so within one clock while clk runs. These registers have no asynchronous reset, so with clk stopped the lines hold their last levels.
+
+The co-simulation reads WORD through a bridge that shows an unknown bit at VDD/2, which the test-mode check refuses. ngspice's Icarus link passes only changes of value, so a bit that is unknown from power-up and never changes still reads 0, and done and pol keep reading an unknown as low.
+
 The log of `make logic` on commit 0ce536b (`build/logic_sim/logic_sim.log`) shows 260.017 clocks from a pin edge 960 ns after a falling edge and 260.990 clocks from one 10 ns after.
 
 ## Results
@@ -168,6 +172,8 @@ Drawn cells, each signed off by its own configuration of kind analog:
 
 ![ota layout](doc/ota_layout.png) ![sc_int1 layout](doc/sc_int1_layout.png)
 
+Each layout script checks its own matching and stops with MATCHING FAILED and no GDS if it breaks: the input pair halves, the mirror halves, and the tail and sink units against the bias diode in `layout/ota.tcl`, and the Cs quarters against the Ci units in `layout/sc_int1.tcl`. In the OTA the tail and sink units interleave round the bias diode in the rows above and below it. The planted fault `tests/faults/ota_pair_aabb.patch` draws the pair AABB, which DRC and LVS accept and the script refuses. Magic's extraction counts the metal4-to-metal3 coupling over each MIM capacitor on top of the kit's model (4.3 to 4.6 %, `make mim-coupling`), which leaves the ratios of like units as they are and reads the Miller capacitor 4.3 % high (pending).
+
 The crossing corners are in `doc/crossings.md`, and the mismatch runs in `doc/mismatch.md`.
 
 ## Running
@@ -190,6 +196,7 @@ make layout     # draws ota and sc_int1 in Magic, then DRC, LVS, extraction and 
 | `make crossings` | the short benches at the eleven crossing corners, from a configuration written into `build/`, outside CI |
 | `make ota-op` | the first OTA's saturation voltages on the schematic, outside CI |
 | `make pictures` | the layout pictures in `doc/`, drawn by KLayout's Python module |
+| `make mim-coupling` | a lone MIM unit and the Miller capacitor, extracted and compared with the kit's model |
 | `make rtl` | checks the controller with Yosys and compiles it and its d_cosim wrapper with Icarus |
 | `make logic` | logic_sim, the controller's self-checking testbench around the model's bit streams |
 | `make flow` | logic_flow, the controller through OpenROAD on sky130hd at its slow and fast corners |
@@ -198,7 +205,7 @@ make layout     # draws ota and sc_int1 in Magic, then DRC, LVS, extraction and 
 | `make plots` | the datasheet's plots in `doc/`, from `make sndr` and the ota_ac and int1_loop runs at the worst corner |
 | `make logic-cases` | rewrites `tests/cases/logic/` from the model |
 
-The whole of `.ci/run` on a clean clone of commit 047ef0f, with an empty HOME, took 26.5 min of wall time on 8 cores and 167.2 min of CPU time (user 165.7, system 1.5, its children included, as `.ci/run` prints at its end), and exited 0 with SIGNOFF PASS for ota, sc_int1, hibmon and hibmon_cases. It shared the machine during its first ten minutes or so with `make sndr` and the plot runs. The 16 whole-modulator runs of mod_dc and testmode_zero took 125 of those CPU minutes, at 372 to 530 s each. That is past the 120 CPU minutes that CI may spend and the 150 at most, so the run time stays on the pending list (see the note on the run time of mod_dc). For the same reason the gain-code bench, which would add two runs of about 1360 s of analysis (tt_1v80_27 and ss_1v62_m40, each two windows long), runs in `make testmode` and not in CI. signoff marked its lock check not applicable there, because no locked copy of the limits sat beside that clone to compare with; `signoff lock` in the project's own checkout passes.
+The whole of `.ci/run` on a clean clone of commit 6cde5b9, with an empty HOME, took 22.4 min of wall time on 8 cores and 119.4 min of CPU time (user 118.2, system 1.3, its children included, as `.ci/run` prints at its end), and exited 0 with SIGNOFF PASS for ota, sc_int1, hibmon and hibmon_cases. It shared the machine with other simulations. The 16 whole-modulator runs of mod_dc and testmode_zero took 85 of those CPU minutes, at 240 to 386 s each (the first eight, started together, took the longest). CI may spend 120 CPU minutes and 150 at most. The whole-modulator decks simulate identical parallel units as one instance, and the benches of one signoff run share their block simulations (see the note on the run time of mod_dc). Run alone, the slowest mod_dc run (ss_1v62_m40, 0 Vref) took 246.8 s and testmode_zero at tt_1v80_27 278.8 s, within the 300 s that a whole-modulator run may take to enter CI, and above the 240 s aim. The gain-code bench, which would add two runs of about two windows each (tt_1v80_27 and ss_1v62_m40), runs in `make testmode` and not in CI, because CI has no room for it under 120 CPU minutes. signoff marked its lock check not applicable there, because no locked copy of the limits sat beside that clone to compare with; `signoff lock` in the project's own checkout passes.
 
 ## Layout of the repository
 
@@ -212,7 +219,7 @@ The whole of `.ci/run` on a clean clone of commit 047ef0f, with an empty HOME, t
 | `rtl/` | the test-mode controller, its testbench and its d_cosim wrapper |
 | `flow/` | OpenROAD-flow-scripts configuration and constraints of the controller |
 | `hibmon/` | Python: the loop model and its benches, the block simulations behind it, the ones count of a transistor run, the test-mode records, the logic bench and flow scripts, and the crossing-corner configuration |
-| `scripts/` | the layout picture and datasheet plot scripts, and the model's pricing of the stretch levers |
+| `scripts/` | the layout picture and datasheet plot scripts, the model's pricing of the stretch levers, and the lone-MIM extraction check |
 | `signoff/` | configurations, the locked limits and the pending list |
 | `tests/` | pytest tests and the planted faults |
 | `doc/` | datasheet, design review table, crossings, mismatch, notes on design failures, plots |
