@@ -20,13 +20,13 @@ The loop has the Boser-Wooley form with two delaying integrators of coefficient 
 
 | Cell | File | Content | View |
 |---|---|---|---|
-| ota | `cells/ota.spice`, `layout/ota.tcl` | nfet_01v8_lvt pair (240 um2 each), pfet_01v8_lvt mirror and second stage, 12 tail and 24 sink units, 3 pF Miller capacitor with a res_high_po_0p35 nulling resistor (l = 2.5 um) | drawn |
-| sc_int1 | `cells/sc_int1.spice`, `layout/sc_int1.tcl` | Cs1 = 4 x 250 fF, Ci1 = 8 x 250 fF in a common-centroid array with a dummy ring, lvt transmission gates, 6 um lvt virtual-ground switches, a 2 um lvt NMOS reset across Ci1 | drawn |
+| ota | `cells/ota.spice`, `layout/ota.tcl` | nfet_01v8_lvt pair (60 um2 each) chopped at fs/2 by lvt transmission gates at its inputs and pfet_01v8_lvt switches that swap the mirror's diode and output, pfet_01v8_lvt mirror and second stage, 12 tail and 24 sink units, 3 pF Miller capacitor with a res_high_po_0p35 nulling resistor (l = 2.5 um) | drawn |
+| sc_int1 | `cells/sc_int1.spice`, `layout/sc_int1.tcl` | Cs1 = 4 x 500 fF, Ci1 = 8 x 500 fF in a common-centroid array with a dummy ring, lvt transmission gates, 12 um lvt virtual-ground switches, a 4 um lvt NMOS reset across Ci1 | drawn |
 | decode1 | `cells/decode1.spice` | gate decode of sc_int1 for the phases, the bit and the test mode, and the reset hold that forces the DAC bit | schematic |
 | ota2 | `cells/ota2.spice` | second-integrator OTA, 1 pF Miller capacitor, 8 tail and 16 sink units | schematic |
 | sc_int2 | `cells/sc_int2.spice` | Cs2 = 250 fF, Ci2 = 2 x 250 fF, a 1 um lvt NMOS reset across Ci2 and its own few decode gates | schematic |
 | comparator | `cells/comparator.spice` | StrongARM latch, stage inverters, set-reset latch, bit-line buffers | schematic |
-| clockgen | `cells/clockgen.spice` | NAND non-overlap generator with delayed phases p1d and p2d | schematic |
+| clockgen | `cells/clockgen.spice` | NAND non-overlap generator with delayed phases p1d and p2d, and a toggle flop on p2d that makes the first OTA's non-overlapping chop phases ch1 and ch2 | schematic |
 | ibias | `cells/ibias.spice` | weak-inversion beta multiplier (N = 8, res_high_po) with a start-up branch that shuts off | schematic |
 | hibmon_ctrl | `rtl/hibmon_ctrl.sv`, `flow/` | test-mode controller: reset synchroniser, SEL synchroniser, window sequencer and ones counter, 38 flip-flops | SystemVerilog, placed and routed on sky130hd |
 
@@ -36,9 +36,9 @@ The loop has the Boser-Wooley form with two delaying integrators of coefficient 
 
 | Pin | Direction | Range | Source or load | Function |
 |---|---|---|---|---|
-| vin | in | VCM - 0.5 V to VCM + 0.5 V | must settle Cs1 (1 pF) within p1, about 480 ns (50 ohm in the benches) | input, full scale ±0.5 V about VCM |
+| vin | in | VCM - 0.5 V to VCM + 0.5 V | must settle Cs1 (2 pF) within p1, about 480 ns (50 ohm in the benches) | input, full scale ±0.5 V about VCM |
 | vcm | in | VDD/2 | low-impedance reference for the OTA inputs and the Cs1 and Cs2 plates, which it charges every phase (50 ohm in the benches) | mid-supply reference |
-| vrefp, vrefn | in | VCM + 0.5 V, VCM - 0.5 V | charge Cs1 (1 pF) and Cs2 (250 fF) in every p2, and three quarters of Cs1 in p1 of the gain code (50 ohm in the benches) | DAC references |
+| vrefp, vrefn | in | VCM + 0.5 V, VCM - 0.5 V | charge Cs1 (2 pF) and Cs2 (250 fF) in every p2, and three quarters of Cs1 in p1 of the gain code (50 ohm in the benches) | DAC references |
 | clk | in | 0 to VDD | CMOS input of clockgen, 50 % duty (1 ns edges through 50 ohm in the benches) | 1.024 MHz clock; high is p1 |
 | rstb | in | 0 to VDD | CMOS inputs of decode1 and sc_int2, driven by the controller through a sky130_fd_sc_hd__buf_2 (1 kohm in the benches of normal operation) | low resets both integrators and forces the DAC bit low; it rises at a falling edge of clk, and decode1 keeps the bit forced through the p2 that starts there |
 | tm_short | in | 0 to VDD | as rstb | high makes all four quarters of Cs1 sample VCM (zero code) |

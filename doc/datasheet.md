@@ -19,9 +19,9 @@ The loop has the Boser-Wooley form. Both integrators delay and have a coefficien
 
 | Pin | Direction | Range | Source or load | Function |
 |---|---|---|---|---|
-| vin | in | VCM - 0.5 V to VCM + 0.5 V | must settle Cs1 (1 pF) within p1, about 480 ns (50 ohm in the benches) | input, VCM ± 0.5 V full scale |
+| vin | in | VCM - 0.5 V to VCM + 0.5 V | must settle Cs1 (2 pF) within p1, about 480 ns (50 ohm in the benches) | input, VCM ± 0.5 V full scale |
 | vcm | in | VDD/2 | low-impedance reference, which charges the Cs1 and Cs2 plates every phase (50 ohm in the benches) | mid-supply reference |
-| vrefp, vrefn | in | VCM + 0.5 V, VCM - 0.5 V | charge Cs1 (1 pF) and Cs2 (250 fF) in every p2 (50 ohm in the benches) | DAC references |
+| vrefp, vrefn | in | VCM + 0.5 V, VCM - 0.5 V | charge Cs1 (2 pF) and Cs2 (250 fF) in every p2 (50 ohm in the benches) | DAC references |
 | clk | in | 0 to VDD | CMOS input, 50 % duty (1 ns edges through 50 ohm in the benches) | 1.024 MHz clock, high is p1 |
 | dout | out | 0 to VDD | CMOS output, 100 fF in the benches | the comparator's bit, decided at the rising edge of clk and valid through p2 |
 | test | in | 0 to VDD | asynchronous, from a sky130_fd_sc_hd__buf_2 within 20 ns (the flow's bound) | high enables the test mode, low resets the controller |
