@@ -1,48 +1,55 @@
 # DEVICE SIZES (um)
-set mim_unit 11.03
-set w_mt1 6
-set w_mt2 6
+set mim_unit 15.68
+set w_mt1 12
+set w_mt2 12
+set nf_top 2
 set l_top 0.15
-set w_n123 1
-set w_p123 2
-set w_n4 0.42
-set w_p4 0.84
-set w_nrst 2
+set w_n123 2
+set w_p123 4
+set w_n4 0.84
+set w_p4 1.68
+set w_nrst 4
 set l_n 0.15
 set l_p 0.35
 
 # ARRAY GRID
 # Pitches keep every unit's capm 1.34 um from the next unit's metal3 (capm.11).
-set pitch_x 14.2
-set pitch_y 12.8
-set array_rise 16.0     ;# n ring to the lowest array row, beside the widest top-plate switch
+set pitch_x 18.85
+set pitch_y 17.45
+set array_rise 18.3     ;# n ring to the lowest array row, beside the widest top-plate finger
 
 # ARRAY WIRING (um from a unit's centre)
-set plate_inset 5.0     ;# straps start this far from the centre, inside the unit's plates
+set plate_inset 7.3     ;# straps start this far from the centre, inside the unit's plates
 set jumper_left 2.0     ;# top-plate jumpers run left of the centre, clear of the via4 stacks
 set jumper_right 0.5
 set link_half 0.3       ;# vg links sit in the middle of the row gap
 set bridge_overlap 0.1  ;# metal3 bridges reach onto both bottom plates
-set m3_jumper {4.95 6.4}
-set m3_jumper_inset 5.5
-set plate_via 5.19      ;# bottom-plate vias sit on the plate extension, 0.27 um clear of the capm edge (capm.8)
-set plate_via_rise 4.5
-set vg_offset 3.6       ;# vg and top stacks land on the switch columns of XMT2's and XMT1's sides
-set top_offset 7.6
+set m3_jumper {7.275 8.725}
+set m3_jumper_inset 7.825
+set plate_via 7.515     ;# bottom-plate vias sit on the plate extension, 0.27 um clear of the capm edge (capm.8)
+set plate_via_rise 6.825
+set vg_offset 5.925     ;# vg and top stacks land on the switch columns of XMT2's and XMT1's sides
+set top_offset 9.925
 set cs_via_offset 4.6   ;# Cs top-plate via, left of column 3 and clear of its metal3 jumper
-set jog_drop 10.0       ;# metal5 jogs and metal3 drops run this far under the lowest row
+set jog_drop 12.3       ;# metal5 jogs and metal3 drops run this far under the lowest row
 set m5_floor 2.0        ;# metal5 drops end here, over their via4 stacks
 
 # SWITCH ROWS
 set y_nring 0.0
 set y_pring -8.5
 set column_pitch 4.0
-set x_first_offset 1.6  ;# first switch column, right of column 2's centre
+set x_first_offset 3.925 ;# first switch column, right of column 2's centre
 set bus_top -1.2
 set bus_pitch 1.0
 set rail_overhang 1.5
 set bus_overhang 1.0
 set pin_inset 0.75
+set strip_pitch 0.48    ;# two-finger switches: source and drain strips
+set strip_half 0.13     ;# metal1 pad on a strip, across it
+set strip_pad 0.16      ;# the same pad along the strip, and its via's rise above the diffusion
+set strip_high 0.6      ;# top strips take their via this far above the vg and vcm strips
+set poly_link {0.11 0.26}           ;# poly joining the two gates, above the diffusion
+set low_gate {0.19 0.16 0.39}       ;# first finger's gate pad: half width, and its span below the diffusion
 
 # GENERATOR GEOMETRY
 # Distances from a ring's centre line, and from the gate edge, on the side without gate contacts.
@@ -126,7 +133,7 @@ proc to_um {values} {
 # A failed run leaves no GDS behind.
 file delete -force build/gds/sc_int1.gds
 
-set y_array [expr {$array_rise + max($w_mt1, $w_mt2)}]
+set y_array [expr {$array_rise + max($w_mt1, $w_mt2) / $nf_top}]
 
 cellname rename (UNNAMED) sc_int1
 
@@ -201,13 +208,14 @@ foreach {a b} {1 2 5 6} {
         [expr {[col_x $b] - $jumper_right}] [expr {$y_link + $link_half}]
 }
 
-# vg plates, column 2 to 5 over the upper dummy row
+# vg plates, column 2 to 5 through the gap under the upper dummy row
+set y_upper_link [expr {$y2 + $pitch_y / 2.0}]
 foreach i {2 5} {
     set x [col_x $i]
-    square via4 $x $y2 $via4_size
-    rect metal5 [expr {$x - $m5_half}] [expr {$y2 - $m5_half}] [expr {$x + $m5_half}] [expr {$y3 + $m5_half}]
+    rect metal4 [expr {$x - $jumper_left}] [expr {$y2 + $plate_inset}] [expr {$x - $jumper_right}] [expr {$y_upper_link + $m4_half}]
 }
-rect metal5 [expr {[col_x 2] - $m5_half}] [expr {$y3 - $m5_half}] [expr {[col_x 5] + $m5_half}] [expr {$y3 + $m5_half}]
+rect metal4 [expr {[col_x 2] - $jumper_left}] [expr {$y_upper_link - $m4_half}] \
+    [expr {[col_x 5] - $jumper_right}] [expr {$y_upper_link + $m4_half}]
 
 # vg down to the switches
 set x_vg [expr {[col_x 2] + $vg_offset}]
@@ -273,11 +281,12 @@ square via1 $x_vss $y_nring $via1_size
 
 # SWITCHES
 # Columns from the left: reset, XMT2, XMT1, then the input, vcm, vrefp and vrefn pairs with the b4 half beside the b123 half.
+# XMT2 and XMT1 have two fingers each, with vg and top on their shared middle strips.
 set x_first [expr {[col_x 2] + $x_first_offset}]
 set columns {
     rst   {wn $w_nrst  wp 0        left out  right vg    gn rst       gp {}}
-    mt2   {wn $w_mt2   wp 0        left vg   right top   gn p2        gp {}}
-    mt1   {wn $w_mt1   wp 0        left top  right vcm   gn p1        gp {}}
+    mt2   {wn $w_mt2   wp 0        strips {top vg top}   gn p2        gp {}}
+    mt1   {wn $w_mt1   wp 0        strips {vcm top vcm}  gn p1        gp {}}
     in123 {wn $w_n123  wp $w_p123  left b123 right vin   gn en_in     gp enb_in}
     in4   {wn $w_n4    wp $w_p4    left b4   right vin   gn en_in     gp enb_in}
     cm123 {wn $w_n123  wp $w_p123  left b123 right vcm   gn en_cm123  gp enb_cm123}
@@ -324,6 +333,50 @@ foreach {tag spec} $columns {
     incr k
     set wn [dict get $spec wn]
     set wp [dict get $spec wp]
+
+    # two-finger nmos
+    # At this length the generator alternates the gate contacts and puts the first finger's at the
+    # bottom. A poly link above the diffusion joins that finger to the second one's contact on top.
+    if {[dict exists $spec strips]} {
+        set wf [expr {$wn / $nf_top}]
+        lassign [place_mos sky130_fd_pr__nfet_01v8_lvt n_$tag $x $y_nring bottom \
+            w $wf l $l_top nf $nf_top guard 1 topc 1 botc 0] fx fy
+        set top_ring [expr {$y_nring + 2 * $fy}]
+        set diff_bottom [expr {($y_nring + $top_ring - $wf) / 2.0}]
+        set diff_top [expr {$diff_bottom + $wf}]
+        set y_low($tag) [expr {$diff_bottom + $strip_pad}]
+        set y_high($tag) [expr {$y_low($tag) + $strip_high}]
+        rect mcon [expr {$x - $fx + $tap_inset}] [expr {$y_nring - $mcon_half}] [expr {$x + $fx - $tap_inset}] [expr {$y_nring + $mcon_half}]
+        set k_strip 0
+        foreach net [dict get $spec strips] {
+            set xs [expr {$x + ($k_strip - 1) * $strip_pitch}]
+            set yv [expr {$net eq "top" ? $y_high($tag) : $y_low($tag)}]
+            rect metal1 [expr {$xs - $strip_half}] [expr {$yv - $strip_pad}] [expr {$xs + $strip_half}] [expr {$yv + $strip_pad}]
+            square via1 $xs $yv $via1_size
+            if {[info exists bus_y($net)]} {
+                rect metal2 [expr {$xs - $m2_line_half}] [expr {$bus_y($net) - $bus_reach}] [expr {$xs + $m2_line_half}] [expr {$yv + $strip_half}]
+                square via2 $xs $bus_y($net) $via2_size
+            } else {
+                rect metal2 [expr {$xs - $m2_line_half}] [expr {$yv - $strip_half}] [expr {$xs + $m2_line_half}] [expr {$yv + $strip_half}]
+            }
+            set strip($tag,$k_strip) $xs
+            incr k_strip
+        }
+        lassign $low_gate low_half low_top low_bottom
+        rect metal1 [expr {$x - $strip_pitch / 2.0 - $low_half}] [expr {$diff_bottom - $low_bottom}] \
+            [expr {$x - $strip_pitch / 2.0 + $low_half}] [expr {$diff_bottom - $low_top}]
+        lassign $poly_link link_low link_high
+        set x_gate [expr {$x + $strip_pitch / 2.0}]
+        rect poly [expr {$x - $strip_pitch / 2.0 - $l_top / 2.0}] [expr {$diff_top + $link_low}] $x_gate [expr {$diff_top + $link_high}]
+        set stub [dict get $stub_half n]
+        set y_gate [expr {$top_ring + $gate_pad_rise}]
+        rect metal1 [expr {$x_gate - $stub}] [expr {$diff_top + $strip_pad}] [expr {$x_gate + $stub}] [expr {$top_ring + $stub_over}]
+        rect metal1 [expr {$x_gate - $gate_m1_half}] [expr {$y_gate - $gate_pad_half}] [expr {$x_gate + $gate_m1_half}] [expr {$y_gate + $gate_pad_half}]
+        square via1 $x_gate $y_gate $via1_size
+        rect metal2 [expr {$x_gate - $m2_pad_half}] [expr {$y_gate - $gate_pad_half}] [expr {$x_gate + $m2_pad_half}] [expr {$y_gate + $gate_pad_half}]
+        set gate_n($tag) [list $x_gate $y_gate]
+        continue
+    }
 
     # nmos half, gate contact on top
     set ln [expr {$tag in {mt1 mt2} ? $l_top : $l_n}]
@@ -395,8 +448,9 @@ rect metal1 [expr {$x_vss - $rail_start}] [expr {$y_nring - $m1_rail_half}] [exp
 rect metal1 [expr {$x_first - $rail_overhang}] [expr {$y_pring - $m1_rail_half}] [expr {$x_last + $rail_overhang}] [expr {$y_pring + $m1_rail_half}]
 
 # buses
+set x_bus_end [expr {max($x_last, $drop(4)) + $bus_overhang}]
 foreach net [array names bus_y] {
-    rect metal3 [expr {$x_first - $bus_overhang}] [expr {$bus_y($net) - $m3_bus_half}] [expr {$x_last + $bus_overhang}] [expr {$bus_y($net) + $m3_bus_half}]
+    rect metal3 [expr {$x_first - $bus_overhang}] [expr {$bus_y($net) - $m3_bus_half}] $x_bus_end [expr {$bus_y($net) + $m3_bus_half}]
 }
 
 # array drops onto their buses
@@ -407,15 +461,19 @@ foreach {i net} {2 out 3 b123 4 b4} {
 }
 
 # vg and top bridges with their stacks from metal5
+# The vg bridge crosses XMT2's left strip, so the top strips take their vias higher, on the top bridge.
+set bridge(vg) [list [expr {$sd(rst,right) - $bridge_reach}] [expr {$strip(mt2,1) + $m2_line_half}] $y_nvia $x_vg]
+set bridge(top) [list [expr {$strip(mt2,0) - $m2_line_half}] [expr {$strip(mt1,1) + $m2_line_half}] $y_high(mt2) $x_top]
 lassign $stack_m3 stack_half stack_below stack_above
 lassign $stack_m4 stack_m4_low stack_m4_high
-foreach {net a b xs} [list vg rst mt2 $x_vg top mt2 mt1 $x_top] {
-    rect metal2 [expr {$sd($a,right) - $bridge_reach}] [expr {$y_nvia - $sd_reach}] [expr {$sd($b,left) + $bridge_reach}] [expr {$y_nvia + $sd_reach}]
-    square via2 $xs $y_nvia $via2_size
-    rect metal3 [expr {$xs - $stack_half}] [expr {$y_nvia - $stack_below}] [expr {$xs + $stack_half}] [expr {$y_nvia + $stack_above}]
-    square via3 $xs [expr {$y_nvia + $stack_via3}] $via3_size
-    rect metal4 [expr {$xs - $stack_half}] [expr {$y_nvia + $stack_m4_low}] [expr {$xs + $stack_half}] [expr {$y_nvia + $stack_m4_high}]
-    square via4 $xs [expr {$y_nvia + $stack_via4}] $via4_size
+foreach net {vg top} {
+    lassign $bridge($net) x1 x2 y xs
+    rect metal2 $x1 [expr {$y - $sd_reach}] $x2 [expr {$y + $sd_reach}]
+    square via2 $xs $y $via2_size
+    rect metal3 [expr {$xs - $stack_half}] [expr {$y - $stack_below}] [expr {$xs + $stack_half}] [expr {$y + $stack_above}]
+    square via3 $xs [expr {$y + $stack_via3}] $via3_size
+    rect metal4 [expr {$xs - $stack_half}] [expr {$y + $stack_m4_low}] [expr {$xs + $stack_half}] [expr {$y + $stack_m4_high}]
+    square via4 $xs [expr {$y + $stack_via4}] $via4_size
 }
 
 # shared input gates
