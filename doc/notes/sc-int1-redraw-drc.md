@@ -25,3 +25,7 @@ The next run ended in SIGNOFF PASS with zero DRC errors in both tools and cap_ra
 ## Virtual-ground wiring
 
 The vg link between the two Ci groups used to run on metal 5 over the upper dummy row. Moving it to metal 4 in the gap under that row takes the extracted vg-to-vss capacitance from 40.0 fF to 22.7 fF. The coupling to top rises from 2.7 to 4.8 fF and to b123 from 0.7 to 1.8 fF, which is small beside Cs1.
+
+## Extraction during a rebuild
+
+One switch_settle run on the extracted sc_int1 stopped on `no such vector as 'excursion'`, because its netlist named top and b123 by position (`net_53_16_n12_975`) and the probe `v(xsc1.top)` had nothing to read. `make pictures` had rebuilt the GDS while the run was extracting it, and the script deletes the old GDS first. The same run repeated on its own gave the named nets and a figure. We now leave the GDS alone while a bench on the drawn cell is running.
