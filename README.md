@@ -21,7 +21,7 @@ The loop has the Boser-Wooley form with two delaying integrators of coefficient 
 | Cell | File | Content | View |
 |---|---|---|---|
 | ota | `cells/ota.spice`, `layout/ota.tcl` | nfet_01v8_lvt pair (60 um2 each) chopped at fs/2 by lvt transmission gates at its inputs and pfet_01v8_lvt switches that swap the mirror's diode and output, pfet_01v8_lvt mirror and second stage, 12 tail and 24 sink units, 3 pF Miller capacitor with a res_high_po_0p35 nulling resistor (l = 2.5 um) | drawn |
-| sc_int1 | `cells/sc_int1.spice`, `layout/sc_int1.tcl` | Cs1 = 4 x 500 fF, Ci1 = 8 x 500 fF in a common-centroid array with a dummy ring, lvt transmission gates, 12 um lvt virtual-ground switches, a 4 um lvt NMOS reset across Ci1 | drawn |
+| sc_int1 | `cells/sc_int1.spice`, `layout/sc_int1.tcl` | Cs1 = 4 x 500 fF, Ci1 = 8 x 500 fF in a common-centroid array with a dummy ring, lvt transmission gates, 12 um two-finger lvt virtual-ground switches, a 4 um lvt NMOS reset across Ci1 | drawn |
 | decode1 | `cells/decode1.spice` | gate decode of sc_int1 for the phases, the bit and the test mode, and the reset hold that forces the DAC bit | schematic |
 | ota2 | `cells/ota2.spice` | second-integrator OTA, 1 pF Miller capacitor, 8 tail and 16 sink units | schematic |
 | sc_int2 | `cells/sc_int2.spice` | Cs2 = 250 fF, Ci2 = 2 x 250 fF, a 1 um lvt NMOS reset across Ci2 and its own few decode gates | schematic |
