@@ -1,7 +1,7 @@
 Design review
 =============
 
-We keep one row for each finding of the hibmon design review and of the reviews that followed it. The fix is in the design already, and the last column names the bench, row or test that watches it. Unless a row names another run, its figures are from the CI run of commit 6cde5b9 (``.ci/run`` on a clean clone), with ota and sc_int1 extracted and the other cells as schematics.
+We keep one row for each finding of the hibmon design review and of the reviews that followed it. The fix is in the design already, and the last column names the bench, row or test that watches it. Unless a row names another run, its figures are from the CI run of commit 729214f (``.ci/run`` on a clean clone), with ota and sc_int1 extracted and the other cells as schematics.
 
 Findings
 --------
@@ -18,13 +18,13 @@ Findings
    * - 1
      - A plain pfet_01v8 mirror leaves the input pair in triode at ss_1v62_m40.
      - critical
-     - Mirror and second stage are pfet_01v8_lvt. The pair keeps 705 mV of Vds at ss_1v62_m40 (ota_ac vds_pair_mv).
+     - Mirror and second stage are pfet_01v8_lvt. The pair keeps 717 mV of Vds at ss_1v62_m40 (ota_ac vds_pair_mv).
      - ota_gain at every corner. ota_ac prints vds_pair_mv.
    * - 2
      - The output swing was sized at the easy corner, so integrator 1 clips at ff, 85 C, 1.62 V.
      - critical
      - Corner ff_1v62_85 added. Output devices run in weak inversion, and ota_ac prints the gain with the output at VCM and VCM +/- 0.69 V.
-     - ota_ac (gain_high_db, gain_low_db, vsat_out_p_mv, vsat_out_n_mv), count_error and sndr at ff_1v62_85. At ff_1v62_85 the gain at VCM + 0.68 V (44.9 dB against the 50 dB budget) and the PMOS saturation voltage (107 mV against 90 mV, ``make ota-op`` at commit ec5bcd0) are still short and stand in ``signoff/pending``. The model takes the whole DC curve.
+     - ota_ac (gain_high_db, gain_low_db, vsat_out_p_mv, vsat_out_n_mv), count_error and sndr at ff_1v62_85. At ff_1v62_85 the gain at VCM + 0.68 V (43.9 dB against the 50 dB budget) and the PMOS saturation voltage (107 mV against 90 mV, ``make ota-op`` at commit ec5bcd0) are still short and stand in ``signoff/pending``. The model takes the whole DC curve.
    * - 3
      - The top-plate switches lose conductance in p2 at ss_1v62_m40.
      - major
@@ -38,17 +38,17 @@ Findings
    * - 5
      - An output pole at four times the crossover does not meet pole_split.
      - major
-     - Sized for p1. A res_high_po_0p35 nulling resistor in series with the 3 pF Miller capacitor moves the compensation zero. pole_split is 4.63 at worst (ff_1v98_85).
+     - Sized for p1. A res_high_po_0p35 nulling resistor in series with the 3 pF Miller capacitor moves the compensation zero. pole_split is 5.00 at worst (ff_1v98_85).
      - loop_pm and pole_split, both phases, printing the worse. int1_loop prints fc, margin and ratio for each phase. The mirror pole is not simulated on its own, and its 15-times target stays in ``signoff/pending``.
    * - 6
      - The noise budget left out flicker noise.
      - major
-     - Pair devices of 240 um2 each. The model integrates the first OTA's input-referred ``.noise`` density from 1 Hz to 2 kHz: 4.1 to 4.8 uV over the four corners (model_sndr ota_flicker_uv).
-     - sndr (mean of 16 seeds): 84.51, 85.95, 83.48 and 83.44 dB at tt_1v80_27, ss_1v62_m40, ff_1v98_85 and ff_1v62_85. The stretch row of 86 dB is missed and stands in ``signoff/pending``.
+     - The first OTA is chopped at fs/2, so the flicker of its pair and mirror leaves the band, and its pair is 60 um2 for a small capacitance on the virtual ground. Before the chopper the model gave 4.1 to 4.8 uV of flicker from 1 Hz over the four corners.
+     - sndr and sndr_stretch (mean of 16 seeds): 88.86, 90.04, 87.67 and 87.55 dB at tt_1v80_27, ss_1v62_m40, ff_1v98_85 and ff_1v62_85, so the stretch row of 86 dB is met at every corner.
    * - 7
      - The CPU budget for CI did not close.
      - major
-     - See B7. The whole-modulator benches print their analysis time, and ``.ci/run`` prints its CPU time: 119.4 minutes.
+     - See B7. The whole-modulator benches print their analysis time, and ``.ci/run`` prints its CPU time: 144.7 minutes.
      - mod_dc and testmode_zero analysis_s, and the CPU time in the README.
    * - 8
      - The gain word is not 192, and gain mode drives both integrators into the rails.
@@ -58,7 +58,7 @@ Findings
    * - 9
      - The count budget has less room than it seems.
      - minor
-     - The OTA's systematic offset is -0.07 to 0.27 mV over the five corners of the project's own configuration (ota_systematic_offset), its random offset 1.43 mV (sigma of 30 seeds, ota_offset), and the pair is long to cut DIBL.
+     - The OTA's systematic offset is -0.08 to 0.29 mV over the five corners of the project's own configuration (ota_systematic_offset), its random offset 1.78 mV in one chop state (sigma of 30 seeds, ota_offset), and the pair is long to cut DIBL.
      - count_error, zero_code, the zero-code goal, model_match.
 
 Cases from the second review
@@ -102,12 +102,12 @@ The first cut was reviewed from its netlists, its whole-modulator waveforms and 
    * - R1
      - At fs_1v98_85 the first OTA gives 54.3 dB because M4 leaves saturation (Vds 247 mV, Vdsat 253 mV), and its systematic offset is 6.2 mV there and 3.6 mV at ff_1v62_85. (W/L)6/(W/L)4 was 30 against about 4.
      - major
-     - The mirror was widened toward M6's current density and the balance condition is met on both sides at 4, with M6 left in weak inversion. The pair and the mirror got area for flicker noise. The gain is 63.9 dB at ff_1v62_85 and 61.7 dB at fs_1v98_85, and the offset at most 0.27 mV.
+     - The mirror was widened toward M6's current density and the balance condition is met on both sides at 4, with M6 left in weak inversion. The pair and the mirror got area for flicker noise. The gain is 63.0 dB at ff_1v62_85 and 61.0 dB at fs_1v98_85, and the offset at most 0.29 mV.
      - ota_gain at the locked corners, ota_gain_cases and ota_systematic_offset (at most 2 mV) in the project's own configuration, which has fs_1v98_85 as a fifth corner.
    * - R2
      - At ss_1v62_m40 the p2 virtual-ground switch of sc_int1 nearly closes under body effect while the top plate is kicked up to 0.68 V above VCM, and the transfer leaves 4e-4 to 1.1e-3 of the step, more for larger steps.
      - major
-     - The kick itself was not the limit. With a tail current above the sink current, the first OTA's output first rose and then slewed down on the sink alone. The sink now carries twice the tail current, the Miller capacitor is 3 pF and the bias units are short. XMT2 stays at 6 um, because wider switches leak more at 85 C. The spread is 138 ppm at ss_1v62_m40 and at most 13 ppm elsewhere, with the drawn cells.
+     - The kick itself was not the limit. With a tail current above the sink current, the first OTA's output first rose and then slewed down on the sink alone. The sink now carries twice the tail current, the Miller capacitor is 3 pF and the bias units are short. XMT2 stays at 6 um, because wider switches leak more at 85 C. The spread is 84 ppm at ss_1v62_m40 and at most 9 ppm elsewhere, with the drawn cells.
      - switch_settle, rebuilt with the real OTA, bias and clockgen phases, and the switch_residual row (spread of the residual fraction over eight steps of both signs, at most 200 ppm).
    * - R3
      - The second integrator reused the first OTA at half the bias, with a p2 crossover of 1.11 to 1.19 MHz and 5 to 7 % of the step left at ss_1v62_m40.
@@ -117,7 +117,7 @@ The first cut was reviewed from its netlists, its whole-modulator waveforms and 
    * - R4
      - The OTA's folded white noise is as large as its in-band figure, and the mirror gives more than half of the flicker. The estimate was 85.4 dB at ff_1v62_85.
      - major
-     - Pair and mirror area, Miller capacitor and current traded against settling. ota_ac prints white_nv and folded_uv beside noise_in_uv. With the virtual ground's white-noise gain (C3) the OTA's folded term is 5.7 to 8.6 uV and its flicker 4.1 to 4.8 uV (model_sndr), against the 4.5 uV aim (pending).
+     - Pair and mirror area, Miller capacitor and current traded against settling. ota_ac prints white_nv and folded_uv beside noise_in_uv. With the virtual ground's white-noise gain (C3) the OTA's folded term is 3.5 to 5.4 uV, and the chopper takes its flicker out of the band (model_sndr), against the 4.5 uV aim at the ff corners (pending).
      - The noise note in doc/notes, and sndr from model_sndr at every corner.
    * - R5
      - The loop benches measured at VCM only.
@@ -222,7 +222,7 @@ The built modulator was reviewed from its netlists and layouts, whole-modulator 
    * - B7
      - CI ran 24 whole-modulator runs of 441 to 724 s, about 180 CPU minutes, where a later machine may have two cores.
      - major
-     - model_count's transistor runs are now mod_dc's, so one command bench gives the count, the supply current and the model's count (16 runs left). The run was profiled. Both whole-modulator decks use KLU and trtol = 2 (testmode_zero's through ``xtrtol``) and simulate identical parallel units as one instance, and the benches of one signoff run share their block simulations at each corner. Run alone, mod_dc takes 246.8 s at its slowest and testmode_zero 278.8 s, within the 300 s ceiling. ``.ci/run`` prints its CPU time, 119.4 minutes.
+     - model_count's transistor runs are now mod_dc's, so one command bench gives the count, the supply current and the model's count (16 runs left). The run was profiled. Both whole-modulator decks use KLU and trtol = 2 (testmode_zero's through ``xtrtol``) and simulate identical parallel units as one instance, and the benches of one signoff run share their block simulations at each corner. Run alone, mod_dc took 246.8 s at its slowest and testmode_zero 278.8 s before the first OTA was chopped, and 281.0 s and 299.2 s after, within the 300 s ceiling. ``.ci/run`` prints its CPU time, 144.7 minutes with the chopper.
      - The CPU time in the README, and the cpu_time row of ``signoff/pending`` while a run stays above the 240 s aim.
    * - B8
      - The records described an older design: the pair as 120 um2, an OTA offset of 1.3 to 3.7 mV, 42.1 dB at the swing's peak, and an sndr row waiting for the model.
@@ -265,7 +265,7 @@ Review of the changed plan
    * - C3
      - The OTA's white noise does not enter one to one: the virtual ground's capacitance Cvg gives it a power gain of 1 + 2p + 2p^2 (p = Cvg/Cs1).
      - major
-     - int1_cvg measures Cvg on the extracted integrator (807 to 855 fF over the four corners), ota1_noise the closed-loop bandwidth of both phases, and the model enters the OTA's noise at the end of both phases. Cvg is not added to the settling.
+     - int1_cvg measures Cvg on the extracted integrator (807 to 855 fF over the four corners as first built, 296 to 312 fF with the smaller pair and the chopper), ota1_noise the closed-loop bandwidth of both phases, and the model enters the OTA's noise at the end of both phases. Cvg is not added to the settling.
      - sndr, and the pytest case on the white-noise gain.
    * - C4
      - The CPU budget did not close: 16 runs of 476 s are 127 CPU minutes before any other bench.

@@ -81,34 +81,35 @@ The log of `make logic` on commit 0ce536b (`build/logic_sim/logic_sim.log`) show
 
 ## Results
 
-Every figure below comes from the `signoff run` of each configuration inside `.ci/run` on a clean clone of commit 047ef0f on 2026-12-25, unless its row names another run. In every bench that holds ota or sc_int1, those two cells were simulated from their Magic extraction (capacitance only) and the other cells from their schematics. signoff labels such a figure "on the schematic", because some cells of the bench are schematic. The model's figures come from block simulations run the same way at each corner. Only a run whose last line is SIGNOFF PASS is signed off, and every configuration below ended so in that run.
+Every figure below comes from the `signoff run` of each configuration inside `.ci/run` on a clean clone of commit 729214f on 2026-12-26, unless its row names another run. In every bench that holds ota or sc_int1, those two cells were simulated from their Magic extraction (capacitance only) and the other cells from their schematics. signoff labels such a figure "on the schematic", because some cells of the bench are schematic. The model's figures come from block simulations run the same way at each corner. Only a run whose last line is SIGNOFF PASS is signed off, and every configuration below ended so in that run.
 
 Locked rows of the specification (`signoff/hibmon.toml`):
 
 | Row | Bench | Limit | tt_1v80_27 | ss_1v62_m40 | ff_1v98_85 | ff_1v62_85 |
 |---|---|---|---|---|---|---|
-| ota_gain (dB) | ota_ac | >= 60 | 65.9 | 65.4 | 64.1 | 63.9 |
-| loop_pm (deg), worst of p1, p2 at VCM and VCM ± 0.68 V | int1_loop | >= 60 | 84.8 | 84.5 | 83.1 | 76.8 |
-| pole_split (x), same cases | int1_loop | >= 4 | 5.36 | 6.59 | 4.63 | 4.89 |
+| ota_gain (dB) | ota_ac | >= 60 | 64.6 | 63.9 | 63.3 | 63.0 |
+| loop_pm (deg), worst of p1, p2 at VCM and VCM ± 0.68 V | int1_loop | >= 60 | 87.0 | 87.2 | 85.6 | 82.5 |
+| pole_split (x), same cases | int1_loop | >= 4 | 5.90 | 6.73 | 5.00 | 5.25 |
 | int2_pm (deg), worst at VCM and VCM ± 0.51 V | int2_loop | >= 60 | 75.3 | 77.0 | 73.6 | 72.9 |
-| ones at -0.5, 0, +0.5 Vref, transistors | mod_dc | | 65, 128, 192 | 65, 128, 192 | 65, 129, 192 | 65, 129, 193 |
+| ones at -0.5, 0, +0.5 Vref, transistors | mod_dc | | 64, 128, 192 | 65, 129, 192 | 65, 128, 192 | 65, 128, 192 |
 | first eight counted bits at -0.5, 0, +0.5 Vref | mod_dc | equal at every corner | 11000000, 11001100, 11101101 | same | same | same |
-| count_typ, count_error (counts), worst input | mod_dc | <= 3 | 1 | 1 | 1 | 1 |
-| ones at -0.5, 0, +0.5 Vref, model | mod_dc | | 65, 129, 192 | 65, 129, 192 | 65, 128, 192 | 65, 129, 192 |
-| model_match (counts), worst input | mod_dc | <= 2 | 1 | 1 | 1 | 1 |
-| supply_current (uA) at -0.5, 0, +0.5 Vref | mod_dc | <= 500 (stretch 300) | 105.9, 108.0, 110.1 | | | |
+| count_typ, count_error (counts), worst input | mod_dc | <= 3 | 0 | 1 | 1 | 1 |
+| ones at -0.5, 0, +0.5 Vref, model | mod_dc | | 64, 129, 192 | 65, 129, 192 | 64, 128, 192 | 65, 128, 192 |
+| model_match (counts), worst input | mod_dc | <= 2 | 1 | 0 | 1 | 0 |
+| supply_current (uA) at -0.5, 0, +0.5 Vref | mod_dc | <= 500 (stretch 300) | 106.1, 108.3, 110.4 | 81.1, 83.3, 85.5 | 140.7, 143.0, 145.1 | 135.3, 137.7, 139.8 |
+| FoM_S = SNDR + 10 log10(2 kHz / P) (dB), P at +0.5 Vref | model_sndr, mod_dc | | 158.9 | 161.6 | 156.1 | 157.0 |
 | bias_startup (%) | ibias_startup | <= 5 | 0.0002 | 0.0003 | 0.015 | 0.016 |
-| zero_code (LSB), controller co-simulated | testmode_zero | <= 4 | 1 | 1 | 1 | 1 |
-| WORD and the latch's ones count | testmode_zero | equal | 129, 129 | 129, 129 | 129, 129 | 129, 129 |
-| ota_offset, sigma of 30 seeds (mV) | ota_offset | stretch, no limit | 1.43 | | | |
-| zero_code_with_offset (goal), worst zero code plus 3 sigma | | <= 6 | 2.10 | | | |
-| sndr (dB), mean of 16 seeds, 2^17 clocks, 1 Hz to 2 kHz | model_sndr | >= 80 (stretch 86) | 84.51 | 85.95 | 83.48 | 83.44 |
-| worst and best seed (dB) | model_sndr | | 83.68, 85.67 | 85.09, 87.39 | 82.62, 84.65 | 82.53, 84.76 |
-| in-band noise and distortion (uV rms) | model_sndr | | 10.50, 0.91 | 8.89, 0.82 | 11.85, 0.69 | 11.88, 0.88 |
+| zero_code (LSB), controller co-simulated | testmode_zero | <= 4 | 0 | 0 | 1 | 0 |
+| word_latch (counts), WORD against the latch's ones count | testmode_zero | 0 | 0 (128, 128) | 0 (128, 128) | 0 (129, 129) | 0 (128, 128) |
+| ota_offset, sigma of 30 seeds (mV) | ota_offset | stretch, no limit | 1.78 | | | |
+| zero_code_with_offset (goal), worst zero code plus 3 sigma | | <= 6 | 2.37 | | | |
+| sndr (dB), mean of 16 seeds, 2^17 clocks, 1 Hz to 2 kHz | model_sndr | >= 80 (stretch 86) | 88.86 | 90.04 | 87.67 | 87.55 |
+| worst and best seed (dB) | model_sndr | | 87.74, 89.88 | 89.05, 90.90 | 86.48, 89.37 | 86.63, 88.45 |
+| in-band noise and distortion (uV rms) | model_sndr | | 6.34, 0.76 | 5.30, 1.72 | 7.28, 0.80 | 7.39, 0.72 |
 | logic_failures, logic_unknown | logic_sim | 0, 0 | 0, 0 | | | |
-| flow_setup_slack, flow_hold_slack (ns), flow_violations | logic_flow | >= 0, >= 0, 0 | 19.38, 0.111, 0 | | | |
+| flow_setup_slack, flow_hold_slack (ns), flow_violations | logic_flow | >= 0, >= 0, 0 | 19.38, 0.092, 0 | | | |
 
-mod_dc runs the whole modulator on transistors at one input, then the model from the same reset state with the block simulations of the same corner, so the counts, the supply current and the model's agreement all come from one run. The supply current of 110 uA is 37 % of the specification's stretch limit of 300 uA. The stretch row of 86 dB is missed at every corner, because the capacitance on the first virtual ground raises the OTA's folded white noise (see the notes on the virtual ground's noise and on the stretch levers). The row of 80 dB holds with 3.4 dB to spare at ff_1v62_85. The logic and flow rows stand at tt_1v80_27 only, because Icarus has no corner and the flow times its own slow and fast Liberty corners. The setup slack of 19.38 ns is that of the TEST and SEL inputs against the 20 ns bound that `flow/constraint.sdc` puts on them, not a margin of the 976.6 ns clock.
+mod_dc runs the whole modulator on transistors at one input, then the model from the same reset state with the block simulations of the same corner, so the counts, the supply current and the model's agreement all come from one run. The supply current of 110 uA at tt_1v80_27 is 37 % of the specification's stretch limit of 300 uA. The first OTA is chopped at fs/2, so its flicker leaves the band, and Cs1 = 2 pF with a pair of 60 um2 keeps the virtual ground's white-noise gain low (see the note on the attempts at the stretch SNDR). The stretch row of 86 dB holds with 1.55 dB to spare at ff_1v62_85, the worst corner, and the aim of 87 dB at every corner is met. The logic and flow rows stand at tt_1v80_27 only, because Icarus has no corner and the flow times its own slow and fast Liberty corners. The setup slack of 19.38 ns is that of the TEST and SEL inputs against the 20 ns bound that `flow/constraint.sdc` puts on them, not a margin of the 976.6 ns clock.
 
 The gain code runs in `make testmode` and not in CI (see below). Its last run, `signoff run signoff/gain_code.toml` on commit 7ae92f7, gave SIGNOFF PASS. That was before the reset switch and the model changed, and it has not been run since:
 
@@ -123,52 +124,53 @@ The project's own rows (`signoff/hibmon_cases.toml`, which adds fs_1v98_85 as a 
 
 | Row | Bench | Limit | tt_1v80_27 | ss_1v62_m40 | ff_1v98_85 | ff_1v62_85 | fs_1v98_85 |
 |---|---|---|---|---|---|---|---|
-| gap_min (ns) | clock_gap | >= 3 | 5.33 | 7.84 | 4.21 | 6.35 | 4.58 |
-| gap_max (ns) | clock_gap | <= 20 | 5.36 | 7.89 | 4.24 | 6.39 | 4.60 |
+| gap_min (ns) | clock_gap | >= 3 | 5.35 | 7.86 | 4.23 | 6.37 | 4.59 |
+| gap_max (ns) | clock_gap | <= 20 | 5.38 | 7.92 | 4.26 | 6.40 | 4.61 |
 | comparator_wrong (decisions) | comparator_decide | 0 | 0 | 0 | 0 | 0 | 0 |
-| comparator_delay at 1 mV (ns) | comparator_decide | <= 50 | 1.12 | 1.52 | 0.91 | 1.26 | 1.15 |
+| comparator_delay at 1 mV (ns) | comparator_decide | <= 50 | 1.12 | 1.53 | 0.91 | 1.26 | 1.15 |
 | comparator_offset, sigma of 30 seeds (mV) | comparator_offset | <= 15 | 8.84 | | | | |
-| ota_gain_cases (dB) | ota_ac | >= 60 | 65.9 | 65.4 | 64.1 | 63.9 | 61.7 |
-| ota_systematic_offset (mV) | ota_ac | ± 2 | 0.04 | -0.07 | 0.18 | 0.11 | 0.27 |
+| ota_gain_cases (dB) | ota_ac | >= 60 | 64.6 | 63.9 | 63.3 | 63.0 | 61.0 |
+| ota_systematic_offset (mV) | ota_ac | ± 2 | 0.04 | -0.08 | 0.20 | 0.12 | 0.29 |
 | int2_crossover, p2 (MHz) | int2_loop | >= 2 | 4.95 | 4.10 | 5.98 | 5.70 | 5.96 |
-| int2_residual (%) | int2_settle | <= 1 | 0.071 | 0.19 | 0.038 | 0.043 | 0.030 |
-| switch_residual, spread of the p2 residual (ppm) | switch_settle | <= 200 | 12.4 | 138 | 2.9 | 4.7 | 4.7 |
-| track_tau, VIN 0.75 to 1.1 V (ns) | input_track | <= 20 | 3.47 | 12.7 | 1.57 | 3.58 | 2.25 |
-| decode_step (%) | decode_step | <= 1 | 0.44 | 0.42 | 0.50 | 0.47 | 0.47 |
+| int2_residual (%) | int2_settle | <= 1 | 0.072 | 0.19 | 0.042 | 0.041 | 0.040 |
+| switch_residual, spread of the p2 residual (ppm) | switch_settle | <= 200 | 8.5 | 84.4 | 3.6 | 3.0 | 3.2 |
+| track_tau, VIN 0.75 to 1.1 V (ns) | input_track | <= 20 | 3.29 | 12.7 | 1.62 | 3.52 | 2.17 |
+| decode_step (%) | decode_step | <= 1 | 0.29 | 0.28 | 0.34 | 0.29 | 0.30 |
 | reset_release (cases), RSTB 0.3 to 100 ns after the CLK fall | reset_release | 0 | 0 | 0 | 0 | 0 | 0 |
-| reset_leak (pA), into vg over VCM ± 0.68 V, worse integrator | reset_leak | <= 50 | 1.81 | 1.62 | 5.81 | 21.4 | 5.62 |
-| reset_left (mV), on Ci at RSTB's rise after a clipped window, worst case | reset_leak | <= 1 | 0.223 | 0.250 | 0.248 | 0.231 | 0.268 |
-| model_step (mV), first integrator on transistors against the model, worst clock | int1_step | <= 1 | 0.015 | 0.123 | 0.009 | 0.427 | 0.027 |
+| reset_leak (pA), into vg over VCM ± 0.68 V, worse integrator | reset_leak | <= 50 | 2.71 | 2.43 | 6.79 | 24.4 | 6.60 |
+| reset_left (mV), on Ci at RSTB's rise after a clipped window, worst case | reset_leak | <= 1 | 0.141 | 0.072 | 0.281 | 0.133 | 0.163 |
+| model_step (mV), first integrator on transistors against the model, worst clock | int1_step | <= 1 | 0.165 | 0.157 | 0.212 | 0.316 | 0.229 |
 
 Figures that the design reviews asked for:
 
 | Figure | Bench | tt_1v80_27 | ss_1v62_m40 | ff_1v98_85 | ff_1v62_85 |
 |---|---|---|---|---|---|
-| Pair Vds at VCM (mV) | ota_ac | 966 | 705 | 1210 | 1002 |
+| Pair Vds at VCM (mV) | ota_ac | 976 | 717 | 1218 | 1012 |
 | Mirror output Vds (mV) | ota_ac | 484 | 682 | 313 | 314 |
-| Gain, output at VCM + 0.68 V (dB) | ota_ac | 60.2 | 54.3 | 61.2 | 44.9 |
-| Gain, output at VCM - 0.68 V (dB) | ota_ac | 64.3 | 61.0 | 62.8 | 50.9 |
-| In-band input noise, 15.6 Hz to 2 kHz (uV rms) | ota_ac | 3.55 | 3.29 | 3.72 | 3.72 |
-| White input noise density (nV/√Hz) | ota_ac | 19.0 | 16.5 | 20.5 | 20.8 |
-| Folded white noise in band, p2 sample alone (uV rms) | ota_ac | 3.49 | 2.76 | 4.20 | 4.21 |
-| Cvg, the first virtual ground less Ci1 and Cs1 (fF) | model_sndr | 825 | 855 | 807 | 820 |
-| OTA flicker from 1 Hz and folded white noise with the virtual ground's gain (uV rms) | model_sndr | 4.48, 7.17 | 4.11, 5.73 | 4.77, 8.52 | 4.75, 8.61 |
+| Gain, output at VCM + 0.68 V (dB) | ota_ac | 58.9 | 52.7 | 60.2 | 43.9 |
+| Gain, output at VCM - 0.68 V (dB) | ota_ac | 63.1 | 59.5 | 62.0 | 50.0 |
+| In-band input noise, 15.6 Hz to 2 kHz (uV rms) | ota_ac | 4.86 | 4.40 | 5.28 | 5.31 |
+| White input noise density (nV/√Hz) | ota_ac | 19.1 | 17.3 | 20.6 | 21.0 |
+| Folded white noise in band, p2 sample alone (uV rms) | ota_ac | 3.84 | 3.12 | 4.68 | 4.71 |
+| Cvg, the first virtual ground less Ci1 and Cs1 (fF) | model_sndr | 312 | 296 | 306 | 312 |
+| OTA flicker from 1 Hz, chopped, and folded white noise with the virtual ground's gain (uV rms) | model_sndr | 0, 4.45 | 0, 3.54 | 0, 5.41 | 0, 5.43 |
+| Chopper's charge per clock on Ci1, alternating at fs/2 (uV) | model_sndr | -111 | -72 | -149 | -185 |
 | Second-stage PMOS and sink saturation voltage (mV) | ota_op (schematic) | 82 / 81 | 59 / 58 | 107 / 103 | 107 / 102 |
-| Loop crossover, integrator 1, p1 / p2, worst (MHz) | int1_loop | 7.14 / 5.17 | 5.74 / 4.18 | 8.56 / 6.23 | 6.48 / 4.76 |
+| Loop crossover, integrator 1, p1 / p2, worst (MHz) | int1_loop | 9.44 / 6.19 | 7.20 / 4.77 | 11.70 / 7.67 | 8.74 / 5.84 |
 | Loop crossover, integrator 2, p1 / p2, worst (MHz) | int2_loop | 6.39 / 4.95 | 5.33 / 4.10 | 7.63 / 5.98 | 7.25 / 5.70 |
 | Second integrator, p2d to 90 % of a 0.6 V step (ns) | int2_settle | 97.5 | 195 | 71.0 | 74.9 |
 | Comparator kickback into the second integrator's output (mV) | comparator_decide | 8.7 | 5.6 | 12.0 | 8.8 |
-| Analysis time of one run (s) | mod_dc | 475 to 503 | 491 to 526 | 385 to 477 | 372 to 383 |
-| Analysis time of one run (s) | testmode_zero | 530 | 515 | 501 | 482 |
+| Analysis time of one run (s) | mod_dc | 348 to 356 | 363 to 367 | 333 to 363 | 325 to 338 |
+| Analysis time of one run (s) | testmode_zero | 371 | 375 | 368 | 361 |
 
-The ota_op figures are from `make ota-op` at commit ec5bcd0, whose cells are those of commit 633092f. The analysis times were taken in CI, where the 16 whole-modulator runs of mod_dc and testmode_zero share the machine eight at a time with the model's block simulations. mod_dc's deck uses KLU with trtol = 2, and testmode_zero's KLU with trtol = 1, to which ngspice holds any deck with XSPICE devices. The OTA noise, the slewing of the second integrator and the run time are on the pending list, with their notes in `doc/notes/`.
+The ota_op figures are from `make ota-op` at commit ec5bcd0, whose cells are those of commit 633092f, and the chopper has not changed the second stage. The in-band figure of ota_ac holds the OTA in one chop state, so it keeps the flicker that the chopper moves to fs/2 in the loop. The analysis times were taken in CI, where the 16 whole-modulator runs of mod_dc and testmode_zero share the machine eight at a time with the model's block simulations. Both whole-modulator decks use KLU with trtol = 2 and simulate identical parallel units as one instance. The OTA noise, the slewing of the second integrator and the run time are on the pending list, with their notes in `doc/notes/`.
 
 Drawn cells, each signed off by its own configuration of kind analog:
 
 | Cell | Area (um2) | DRC (Magic, KLayout) | LVS | Row on the extracted cell | tt_1v80_27 | ss_1v62_m40 | ff_1v98_85 | ff_1v62_85 | Verdict |
 |---|---|---|---|---|---|---|---|---|---|
-| ota | 8602 | 0, 0 | match | ota_alone_gain >= 60 dB | 65.9 | 65.9 | 63.6 | 63.3 | SIGNOFF PASS |
-| sc_int1 | 8857 | 0, 0 | match | cap_ratio 0.495 to 0.505 | 0.4994 | 0.4995 | 0.4993 | 0.4993 | SIGNOFF PASS |
+| ota | 11959 | 0, 0 | match | ota_alone_gain >= 60 dB | 64.6 | 64.4 | 62.7 | 62.4 | SIGNOFF PASS |
+| sc_int1 | 14867 | 0, 0 | match | cap_ratio 0.495 to 0.505 | 0.4998 | 0.4998 | 0.4998 | 0.4998 | SIGNOFF PASS |
 
 ![ota layout](doc/ota_layout.png) ![sc_int1 layout](doc/sc_int1_layout.png)
 
@@ -205,7 +207,7 @@ make layout     # draws ota and sc_int1 in Magic, then DRC, LVS, extraction and 
 | `make plots` | the datasheet's plots in `doc/`, from `make sndr` and the ota_ac and int1_loop runs at the worst corner |
 | `make logic-cases` | rewrites `tests/cases/logic/` from the model |
 
-The whole of `.ci/run` on a clean clone of commit 6cde5b9, with an empty HOME, took 22.4 min of wall time on 8 cores and 119.4 min of CPU time (user 118.2, system 1.3, its children included, as `.ci/run` prints at its end), and exited 0 with SIGNOFF PASS for ota, sc_int1, hibmon and hibmon_cases. It shared the machine with other simulations. The 16 whole-modulator runs of mod_dc and testmode_zero took 85 of those CPU minutes, at 240 to 386 s each (the first eight, started together, took the longest). CI may spend 120 CPU minutes and 150 at most. The whole-modulator decks simulate identical parallel units as one instance, and the benches of one signoff run share their block simulations (see the note on the run time of mod_dc). Run alone, the slowest mod_dc run (ss_1v62_m40, 0 Vref) took 246.8 s and testmode_zero at tt_1v80_27 278.8 s, within the 300 s that a whole-modulator run may take to enter CI, and above the 240 s aim. The gain-code bench, which would add two runs of about two windows each (tt_1v80_27 and ss_1v62_m40), runs in `make testmode` and not in CI, because CI has no room for it under 120 CPU minutes. signoff marked its lock check not applicable there, because no locked copy of the limits sat beside that clone to compare with; `signoff lock` in the project's own checkout passes.
+The whole of `.ci/run` on a clean clone of commit 729214f, with an empty HOME, took 26.0 min of wall time on 8 cores and 144.7 min of CPU time (user 143.4, system 1.3, its children included, as `.ci/run` prints at its end), and exited 0 with SIGNOFF PASS for ota, sc_int1, hibmon and hibmon_cases. The 16 whole-modulator runs of mod_dc and testmode_zero took 94 of those CPU minutes, at 325 to 375 s each. CI may spend 120 CPU minutes and 150 at most. The same CI on commit 6d1a020, the design before the first OTA was chopped, took 118.4 CPU minutes and 23.3 min of wall time. The whole-modulator decks simulate identical parallel units as one instance, and the benches of one signoff run share their block simulations (see the note on the run time of mod_dc). Run alone on commit 729214f, mod_dc at ss_1v62_m40 and 0 Vref took 281.0 s, testmode_zero at tt_1v80_27 299.2 s and at ss_1v62_m40 301.2 s, against the 300 s that a whole-modulator run may take (pending). The gain-code bench, which would add two runs of about two windows each (tt_1v80_27 and ss_1v62_m40), runs in `make testmode` and not in CI, because CI has no room for it. signoff marked its lock check not applicable there, because no locked copy of the limits sat beside that clone to compare with; `signoff lock` in the project's own checkout passes.
 
 ## Layout of the repository
 

@@ -124,18 +124,24 @@ The committed tree (commit a4a6839) gives the same 87.64 dB at ff_1v62_85 as cop
 
 The supply current stays as built. mod_dc at tt_1v80_27 and xin = 0 on the schematics reads 108.2 uA for copy 3b and 108.0 uA for copy 0, well within 150 uA (`signoff sim signoff/hibmon.toml mod_dc --corner tt_1v80_27 --schematic --at xin=0`). The toggle flop and the chopper's switches draw only their switching charge, and the bias is unchanged. The same run counts 128 ones on the transistors against 129 from the model (model_match 1 count, at most 2), where copy 0 counts 128 and 128. Its transient took 259 s of analysis against 213 s for copy 0.
 
-## Best figure and what drawing it takes
+## Drawn
 
-Copy 3b, committed on this branch, gives 88.56, 90.01, 87.62 and 87.64 dB at tt_1v80_27, ss_1v62_m40, ff_1v98_85 and ff_1v62_85 on the schematics, which meets the aim of 87 dB at every corner by 0.6 dB at the worst. The extraction will add the wiring on vg (about 70 fF today, which would raise p from 0.135 to about 0.17) and the MIM coupling, so the drawn figure at ff_1v62_85 should be expected a few tenths of a dB lower.
+Copy 3b is now drawn. The OTA carries the chopper beside its pair, with the input switches and the mirror switches mirrored about the pair's axis, and sc_int1 holds 12 units of 500 fF in its common-centroid grid (see the layout notes). The CI run of commit 729214f, with both cells extracted, ended in SIGNOFF PASS for every configuration:
 
-To draw it:
+| Corner | SNDR (dB) | Worst, best seed (dB) | Noise (uV) | Folded white (uV) | Cvg (fF) | Chop term (uV) | Supply at +0.5 Vref (uA) |
+|---|---|---|---|---|---|---|---|
+| tt_1v80_27 | 88.86 | 87.74, 89.88 | 6.34 | 4.45 | 312 | -111 | 110.4 |
+| ss_1v62_m40 | 90.04 | 89.05, 90.90 | 5.30 | 3.54 | 296 | -72 | 85.5 |
+| ff_1v98_85 | 87.67 | 86.48, 89.37 | 7.28 | 5.41 | 306 | -149 | 145.1 |
+| ff_1v62_85 | 87.55 | 86.63, 88.45 | 7.39 | 5.43 | 312 | -185 | 139.8 |
 
-- sc_int1: the array of 12 units becomes 12 units of 500 fF (w = l = 15.68 um) in the same common-centroid grid, and the switches take their new widths.
-- ota: the pair at 30/2 um in four fingers, the eight chopper switches beside the pair and the mirror, and the two complement inverters. The new nets g1, g2, x1, x2 and mg need to stay symmetric, because the chopper only averages what the two states share. ch1 and ch2 become ports of the cell.
-- clockgen gains the toggle flop and the chop phases, and ch1 and ch2 run to integrator1.
-- Until ota and sc_int1 are drawn again, their layouts on this branch do not match the schematics (the ota's ports differ), so every bench on this branch runs with --schematic.
+The aim of 87 dB holds at every corner with the cells extracted, by 0.55 dB at ff_1v62_85. The extraction added about 40 fF to Cvg, less than the 70 fF we expected, because the chopper's inn strip and the redrawn vg wiring are short. The chop term is larger than on the schematics, and it stays at fs/2.
 
-## Not run
+The whole-modulator transients are slower with the chopper, whose phases add edges in every clock. Run alone, mod_dc at ss_1v62_m40 and 0 Vref took 281.0 s and testmode_zero at tt_1v80_27 299.2 s, against 246.8 s and 278.8 s before, and CI's CPU time rose from 118.4 to 144.7 minutes (see the note on the run time of mod_dc).
+
+## Not run on the attempts
+
+The CI run of the drawn design above covers every row at every corner. On the schematic copies the following were not run:
 
 - Copy 2 at tt_1v80_27 and ff_1v98_85, and copy 3a at every corner but ff_1v62_85.
 - The extracted cells in any attempt, and fs_1v98_85.

@@ -33,4 +33,4 @@ No single lever reaches 86 dB. A smaller pair now helps even without a chopper, 
 
 ## Fix
 
-Not yet made. The stretch row stays on the pending list with its figures.
+The three levers together were made and drawn: a chopped first OTA, Cs1 and Ci1 twice as large and the pair at a quarter of its area. The note on the attempts at the stretch SNDR gives each attempt and the drawn figures.
