@@ -111,7 +111,7 @@ Locked rows of the specification (`signoff/hibmon.toml`):
 
 mod_dc runs the whole modulator on transistors at one input, then the model from the same reset state with the block simulations of the same corner, so the counts, the supply current and the model's agreement all come from one run. The supply current of 110 uA at tt_1v80_27 is 37 % of the specification's stretch limit of 300 uA. The first OTA is chopped at fs/2, so its flicker leaves the band, and Cs1 = 2 pF with a pair of 60 um2 keeps the virtual ground's white-noise gain low (see the note on the attempts at the stretch SNDR). The stretch row of 86 dB holds with 1.55 dB to spare at ff_1v62_85, the worst corner, and the aim of 87 dB at every corner is met. The logic and flow rows stand at tt_1v80_27 only, because Icarus has no corner and the flow times its own slow and fast Liberty corners. The setup slack of 19.38 ns is that of the TEST and SEL inputs against the 20 ns bound that `flow/constraint.sdc` puts on them, not a margin of the 976.6 ns clock.
 
-The gain code runs in `make testmode` and not in CI (see below). Its last run, `signoff run signoff/gain_code.toml` on commit 7ae92f7, gave SIGNOFF PASS. That was before the reset switch and the model changed, and it has not been run since:
+The gain code runs in `make testmode` and not in CI (see below). Its last run, `signoff run signoff/gain_code.toml` on commit 729214f, gave SIGNOFF PASS:
 
 | Row | Bench | Limit | tt_1v80_27 | ss_1v62_m40 |
 |---|---|---|---|---|

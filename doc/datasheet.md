@@ -57,8 +57,8 @@ Each figure below names where it comes from: the model (`hibmon/model.py`, fed w
 | SNDR at -6 dBFS, 1 Hz to 2 kHz, mean of 16 seeds, 2^17 clocks (dB) | model, model_sndr | >= 80 (stretch 86) | 88.86 | 90.04 | 87.67 | 87.55 |
 | worst and best seed, 2^17 clocks (dB) | model, model_sndr | | 87.74, 89.88 | 89.05, 90.90 | 86.48, 89.37 | 86.63, 88.45 |
 | in-band noise and distortion, 2^17 clocks (uV rms) | model, model_sndr | | 6.34, 0.76 | 5.30, 1.72 | 7.28, 0.80 | 7.39, 0.72 |
-| SNDR, mean of 16 seeds, 2^20 clocks (dB) | model, make sndr | | 84.69 | 86.08 | 83.61 | 83.55 |
-| in-band noise and distortion, 2^20 clocks (uV rms) | model, make sndr | | 10.31, 0.56 | 8.79, 0.48 | 11.68, 0.52 | 11.74, 0.71 |
+| SNDR, mean of 16 seeds, 2^20 clocks (dB) | model, make sndr | | 89.00 | 90.04 | 87.78 | 87.77 |
+| in-band noise and distortion, 2^20 clocks (uV rms) | model, make sndr | | 6.28, 0.27 | 5.30, 1.74 | 7.22, 0.35 | 7.22, 0.49 |
 | ones of 256 at -0.5, 0, +0.5 Vref | schematic + extracted, mod_dc | | 64, 128, 192 | 65, 129, 192 | 65, 128, 192 | 65, 128, 192 |
 | count error (counts), worst input | schematic + extracted, mod_dc | <= 3 | 0 | 1 | 1 | 1 |
 | model against transistors at -0.5, 0, +0.5 Vref (counts), worst input | model and schematic + extracted, mod_dc | <= 2 | 1 | 0 | 1 | 0 |
@@ -101,7 +101,7 @@ The block checks of the project's own configuration (`signoff/hibmon_cases.toml`
 
 ![SNDR against input level](sndr_level.png)
 
-The SNDR peaks at 87.1 dB between -2 and -1 dBFS, and at 0 dBFS the loop overloads (61.8 dB). The level sweep is the mean of 16 seeds at each level, at ff_1v62_85, the worst corner, from the plot script on the block data of `make sndr` on commit 047ef0f. The spectrum is one record of seed 1.
+The SNDR peaks at 90.4 dB at -3 dBFS, and at 0 dBFS the loop overloads (60.2 dB). The level sweep is the mean of 16 seeds at each level, at ff_1v62_85, the worst corner, from the plot script on the block data of `make sndr` on commit 729214f. The spectrum is one record of seed 1.
 
 ![first OTA open loop and integrator 1 loop gain](ota_loop.png)
 
@@ -124,8 +124,8 @@ The spread of one clock comes from where in the period the pin changes. One coun
 | Figure | Source | Limit | tt_1v80_27 | ss_1v62_m40 | ff_1v98_85 | ff_1v62_85 |
 |---|---|---|---|---|---|---|
 | zero code, WORD (controller co-simulated) | schematic + extracted, testmode_zero | 128 ± 4 | 128 | 128 | 129 | 128 |
-| expected gain words, +3/4 and -3/4 Vref | model, `python3 -m hibmon.model_bench words` on the block data of `make sndr` on commit 047ef0f | | 224, 33 | 224, 33 | 224, 33 | 224, 33 |
-| gain words on transistors (controller co-simulated) | schematic + extracted, `signoff run signoff/gain_code.toml` in `make testmode` on commit 7ae92f7 (SIGNOFF PASS), before the reset switch changed | model ± 2 | 224, 33 | 224, 33 | not run | not run |
+| expected gain words, +3/4 and -3/4 Vref | model, `python3 -m hibmon.model_bench words` on the block data of `make sndr` on commit 729214f | | 224, 33 | 224, 33 | 224, 33 | 224, 33 |
+| gain words on transistors (controller co-simulated) | schematic + extracted, `signoff run signoff/gain_code.toml` in `make testmode` on commit 729214f (SIGNOFF PASS) | model ± 2 | 224, 33 | 224, 33 | not run | not run |
 | controller checks failed, outputs unknown after reset | RTL in Icarus, logic_sim | 0, 0 | 0, 0 | | | |
 | controller setup and hold slack, violations | OpenROAD on sky130hd, logic_flow | >= 0, >= 0, 0 | 19.38, 0.092, 0 |
 

@@ -141,7 +141,7 @@ The whole-modulator transients are slower with the chopper, whose phases add edg
 
 ## Not run on the attempts
 
-The CI run of the drawn design above covers every row at every corner. On the schematic copies the following were not run:
+The CI run of the drawn design above covers every row of the four configurations at every corner, and `signoff run signoff/gain_code.toml` on the same commit gave the gain words of 224 and 33 on transistors, equal to the model's. On the schematic copies the following were not run:
 
 - Copy 2 at tt_1v80_27 and ff_1v98_85, and copy 3a at every corner but ff_1v62_85.
 - The extracted cells in any attempt, and fs_1v98_85.
