@@ -163,7 +163,7 @@ Figures that the design reviews asked for:
 | Analysis time of one run (s) | mod_dc | 348 to 356 | 363 to 367 | 333 to 363 | 325 to 338 |
 | Analysis time of one run (s) | testmode_zero | 371 | 375 | 368 | 361 |
 
-The ota_op figures are from `make ota-op` at commit ec5bcd0, whose cells are those of commit 633092f, and the chopper has not changed the second stage. The in-band figure of ota_ac holds the OTA in one chop state, so it keeps the flicker that the chopper moves to fs/2 in the loop. The analysis times were taken in CI, where the 16 whole-modulator runs of mod_dc and testmode_zero share the machine eight at a time with the model's block simulations. Both whole-modulator decks use KLU with trtol = 2 and simulate identical parallel units as one instance. The OTA noise, the slewing of the second integrator and the run time are on the pending list, with their notes in `doc/notes/`.
+The ota_op figures are from `make ota-op` at commit a3bef04, with the chopped OTA, and equal those of the unchopped OTA at commit ec5bcd0 to within 1 mV. The in-band figure of ota_ac holds the OTA in one chop state, so it keeps the flicker that the chopper moves to fs/2 in the loop. The analysis times were taken in CI, where the 16 whole-modulator runs of mod_dc and testmode_zero share the machine eight at a time with the model's block simulations. Both whole-modulator decks use KLU with trtol = 2 and simulate identical parallel units as one instance. The OTA noise, the slewing of the second integrator and the run time are on the pending list, with their notes in `doc/notes/`.
 
 Drawn cells, each signed off by its own configuration of kind analog:
 
