@@ -24,7 +24,7 @@ Findings
      - The output swing was sized at the easy corner, so integrator 1 clips at ff, 85 C, 1.62 V.
      - critical
      - Corner ff_1v62_85 added. Output devices run in weak inversion, and ota_ac prints the gain with the output at VCM and VCM +/- 0.69 V.
-     - ota_ac (gain_high_db, gain_low_db, vsat_out_p_mv, vsat_out_n_mv), count_error and sndr at ff_1v62_85. At ff_1v62_85 the gain at VCM + 0.68 V (43.9 dB against the 50 dB budget) and the PMOS saturation voltage (107 mV against 90 mV, ``make ota-op`` at commit ec5bcd0) are still short and stand in ``signoff/pending``. The model takes the whole DC curve.
+     - ota_ac (gain_high_db, gain_low_db, vsat_out_p_mv, vsat_out_n_mv), count_error and sndr at ff_1v62_85. At ff_1v62_85 the gain at VCM + 0.68 V (43.9 dB against the 50 dB budget) and the PMOS saturation voltage (107 mV against 90 mV, ``make ota-op`` at commit a3bef04) are still short and stand in ``signoff/pending``. The model takes the whole DC curve.
    * - 3
      - The top-plate switches lose conductance in p2 at ss_1v62_m40.
      - major
