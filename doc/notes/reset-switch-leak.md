@@ -60,3 +60,7 @@ The reset_left figures of about 0.2 mV are not charge from the last forced trans
 The planted fault `tests/faults/reset_lvt_pmos.patch` puts the 0.84/0.35 pfet_01v8_lvt back across Ci1, in the schematic and in the layout. With it, reset_leak reads 11817 pA at ff_1v62_85 (`signoff sim` on a patched copy of commit d371691), and the fault check of `signoff run signoff/hibmon_cases.toml --only faults` on that commit fails the row at three of the five corners. The clean run of the same check met every row of `signoff/hibmon_cases.toml`, model_step included (0.43 mV at worst, at ff_1v62_85).
 
 The other benches that hold the changed cells were run at every corner of their configuration on commit d371691: decode_step, reset_release, switch_settle, input_track, clock_gap, int2_settle and int2_loop in `signoff/hibmon_cases.toml`, and int1_loop and int2_loop in `signoff/hibmon.toml`. Every row was met. Against the CI run of 6fcee33 the largest moves were switch_residual at fs_1v98_85 (2.7 to 4.7 ppm), int2_residual at ff_1v62_85 (0.062 to 0.043 %) and decode_step, which fell by 0.03 to 0.05 % at every corner.
+
+## With the larger Ci1
+
+Ci1 is now 4 pF, so the same leak moves v1 half as far, and the planted fault now reads 1.25 mV at ff_1v62_85 on model_step (CI run of commit 729214f) against 2.36 mV before. It still fails the 1 mV row there, and reset_leak still reads 11.8 nA. The margin of the model_step check is now thin, and reset_leak is the fault's firm catch.
