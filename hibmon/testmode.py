@@ -20,7 +20,7 @@ HIGH_LEVEL = 0.8
 
 # Lines of an ngspice log that void a run.
 FAILURES = re.compile(
-    r"^\s*(error|fatal)|timestep too small|simulation\(s\) aborted|icarus shim|\bfailed!",
+    r"^\s*(error|fatal)|timestep too small|simulation\(s\) aborted|icarus shim|\bfailed!|unable to open",
     re.IGNORECASE,
 )
 
@@ -173,6 +173,22 @@ def cosim_images(lines):
     return images
 
 
+def link_images(lines, workdir):
+    """Point each d_cosim image at a lower-case link in workdir.
+
+    ngspice lower-cases the deck, sim_args included, so an image under a path with capitals is not found.
+    """
+    for number, image in enumerate(dict.fromkeys(cosim_images(lines))):
+        if not os.path.isfile(image):
+            raise TestModeError(f"controller image {image} is missing (make cosim)")
+        link = os.path.join(workdir, f"cosim{number}.vvp")
+        if os.path.lexists(link):
+            os.remove(link)
+        os.symlink(os.path.abspath(image), link)
+        lines = [line.replace(f'"{image}"', f'"cosim{number}.vvp"') for line in lines]
+    return lines
+
+
 def run_deck(deck, workdir, header, netlist, root):
     """Run a test-mode deck outside signoff and return its figures.
 
@@ -188,9 +204,8 @@ def run_deck(deck, workdir, header, netlist, root):
             raise TestModeError(f"{name} {path} is missing")
 
     lines = expand(os.path.abspath(deck), root, pdk)
-    for image in cosim_images(lines):
-        if not os.path.isfile(image):
-            raise TestModeError(f"controller image {image} is missing (make cosim)")
+    os.makedirs(workdir, exist_ok=True)
+    lines = link_images(lines, workdir)
     controls = [k for k, line in enumerate(lines) if line.strip().lower() == ".control"]
     if len(controls) != 1:
         raise TestModeError(f"{deck}: {len(controls)} .control sections, one expected")

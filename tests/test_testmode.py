@@ -258,3 +258,16 @@ def test_unknown_word_bit_reads_mid_supply(tmp_path):
     assert testmode.level(time, rows, "word3", 14e-9) == 1
     with pytest.raises(testmode.TestModeError, match="word3 is 0.900 V .* neither 0 nor 1"):
         testmode.level(time, rows, "word3", 8e-9)
+
+
+def test_cosim_image_linked_in_lower_case(tmp_path):
+    image = tmp_path / "Build" / "Ctrl.vvp"
+    image.parent.mkdir()
+    image.write_text("image")
+    work = tmp_path / "work"
+    work.mkdir()
+    deck = [f'.model ctrl d_cosim simulation="ivlng" sim_args=["{image}"] delay=0.5n']
+    lines = testmode.link_images(deck, str(work))
+    assert lines == ['.model ctrl d_cosim simulation="ivlng" sim_args=["cosim0.vvp"] delay=0.5n']
+    assert (work / "cosim0.vvp").read_text() == "image"
+    assert testmode.FAILURES.search("/tmp/x/ctrl.vvp: Unable to open input file.")
