@@ -54,7 +54,7 @@ Test-mode controller (`hibmon_ctrl`), every register on the falling edge of clk:
 
 | Pin | Direction | Range | Source or load | Function |
 |---|---|---|---|---|
-| test | in | 0 to VDD | asynchronous to clk, from a sky130_fd_sc_hd__buf_2 within the flow's 20 ns bound | high enables the test mode; low resets the controller at once, and a two-flop synchroniser releases it |
+| test | in | 0 to VDD | asynchronous to clk, from a sky130_fd_sc_hd__buf_2 within the flow's 20 ns bound | high enables the test mode; low resets the controller at once, and a two-flop synchroniser releases it; must be low at power-up |
 | sel | in | 0 to VDD | as test | low zero code (tm_short), high gain code (tm_cal, windows alternating +3/4 then -3/4 Vref); two flops, and a change restarts the controller and clears done |
 | dout | in | 0 to VDD | the core's dout | the comparator's bit, sampled at the falling edge of clk |
 | tm_short, tm_cal, tm_pol, rstb | out | 0 to VDD | the core's inputs, each through a sky130_fd_sc_hd__buf_2 | to the core; each window starts with two clocks of rstb low |

@@ -24,7 +24,7 @@ The loop has the Boser-Wooley form. Both integrators delay and have a coefficien
 | vrefp, vrefn | in | VCM + 0.5 V, VCM - 0.5 V | charge Cs1 (2 pF) and Cs2 (250 fF) in every p2 (50 ohm in the benches) | DAC references |
 | clk | in | 0 to VDD | CMOS input, 50 % duty (1 ns edges through 50 ohm in the benches) | 1.024 MHz clock, high is p1 |
 | dout | out | 0 to VDD | CMOS output, 100 fF in the benches | the comparator's bit, decided at the rising edge of clk and valid through p2 |
-| test | in | 0 to VDD | asynchronous, from a sky130_fd_sc_hd__buf_2 within 20 ns (the flow's bound) | high enables the test mode, low resets the controller |
+| test | in | 0 to VDD | asynchronous, from a sky130_fd_sc_hd__buf_2 within 20 ns (the flow's bound) | high enables the test mode, low resets the controller; must be low at power-up |
 | sel | in | 0 to VDD | as test | test code, low for the zero code and high for the gain code |
 | word[8:0] | out | 0 to VDD | timed into 20 fF | ones count of the last completed 256-clock window (0 to 256) |
 | done | out | 0 to VDD | timed into 20 fF | rises when word is written, cleared by a restart |
@@ -109,7 +109,7 @@ The SNDR peaks at 90.4 dB at -3 dBFS, and at 0 dBFS the loop overloads (60.2 dB)
 
 ## Test mode
 
-With TEST high, the controller resets both integrators for two clocks and then counts ones over 256 clocks into WORD. DOUT is sampled at the falling edge of CLK, and the samples at the 1st to 256th falling edges after the edge where RSTB rises are counted. SEL low selects the zero code, in which all four quarters of Cs1 sample VCM and the ideal word is 128. SEL high selects the gain code, in which three quarters of Cs1 sample VREFP or VREFN and the fourth samples VCM, an input of ±3/4 Vref. The controller then alternates the two polarities, +3/4 first, each window with its own reset, and POL tells which one WORD holds. The tester takes the difference of the two words, in which the offset cancels. Near the rails both integrators clip at 3/4 Vref, so the expected words come from the model with its noise off and the transistors' own offsets.
+With TEST high, the controller resets both integrators for two clocks and then counts ones over 256 clocks into WORD. The controller has no power-on reset, so TEST must be low at power-up, or be taken low once before the first word is read. After a power-up with TEST high, the first DONE can carry a wrong word. DOUT is sampled at the falling edge of CLK, and the samples at the 1st to 256th falling edges after the edge where RSTB rises are counted. SEL low selects the zero code, in which all four quarters of Cs1 sample VCM and the ideal word is 128. SEL high selects the gain code, in which three quarters of Cs1 sample VREFP or VREFN and the fourth samples VCM, an input of ±3/4 Vref. The controller then alternates the two polarities, +3/4 first, each window with its own reset, and POL tells which one WORD holds. The tester takes the difference of the two words, in which the offset cancels. Near the rails both integrators clip at 3/4 Vref, so the expected words come from the model with its noise off and the transistors' own offsets.
 
 | From | To | Clocks | Time |
 |---|---|---|---|
