@@ -207,6 +207,8 @@ Against the CI run of commit 047ef0f, one count moved by one (ff_1v62_85 at +0.5
 
 The first OTA's chopper (see the note on the attempts at the stretch SNDR) adds a toggle flop and two chop phases to clockgen and eight switches to the OTA, whose edges come in every clock. In the CI run of commit 729214f the twelve mod_dc runs took 325 to 367 s and the four testmode_zero runs 361 to 375 s, and the whole of `.ci/run` 144.7 CPU minutes against 118.4 in the CI run of commit 6d1a020 just before. Run alone on that commit, mod_dc at ss_1v62_m40 and 0 Vref took 281.0 s and testmode_zero 299.2 s at tt_1v80_27 and 301.2 s at ss_1v62_m40. testmode_zero at ss_1v62_m40 is thus just over the ceiling of 300 s, and CI is within the 150 CPU minutes that it may spend at most but above the budget of 120. Both stay on the pending list.
 
+On commit 6bd4b2d, which changes only documents, `.ci/run` on a fresh clone took 251.2 CPU minutes and 43.9 min of wall time, and testmode_zero alone at tt_1v80_27 took 409.1 s on the same machine, against 299.2 s on commit 729214f with the same deck (only the controller image's path differs). The same deck thus ran about 37 % slower on this machine than on the one of the earlier runs, and CI's CPU time rose with it.
+
 ## Runs
 
 Every run up to the result was made with `signoff sim` on the worktree at commit 1dc8beb. The unchanged runs used the tree as committed, and the KLU runs at every corner used it with `.options klu` in `benches/modulator.inc` and `benches/testmode.inc`. Every other trial used private copies of `benches/mod_dc.sp`, `benches/comparator_decide.sp` and the two configurations under `build/`, with the unchanged `benches/modulator.inc`, and the merged copy gave ota, ota2 and ibias as `netlist` cells. The bit comparisons use `hibmon.count.counted_bits` on `bits.txt` of each run.
