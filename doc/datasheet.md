@@ -109,7 +109,7 @@ The SNDR peaks at 90.4 dB at -3 dBFS, and at 0 dBFS the loop overloads (60.2 dB)
 
 ## Test mode
 
-With TEST high, the controller resets both integrators for two clocks and then counts ones over 256 clocks into WORD. The controller has no power-on reset, so TEST must be low at power-up, or be taken low once before the first word is read. After a power-up with TEST high, the first DONE can carry a wrong word. DOUT is sampled at the falling edge of CLK, and the samples at the 1st to 256th falling edges after the edge where RSTB rises are counted. SEL low selects the zero code, in which all four quarters of Cs1 sample VCM and the ideal word is 128. SEL high selects the gain code, in which three quarters of Cs1 sample VREFP or VREFN and the fourth samples VCM, an input of ±3/4 Vref. The controller then alternates the two polarities, +3/4 first, each window with its own reset, and POL tells which one WORD holds. The tester takes the difference of the two words, in which the offset cancels. Near the rails both integrators clip at 3/4 Vref, so the expected words come from the model with its noise off and the transistors' own offsets.
+With TEST high, the controller resets both integrators for two clocks and then counts ones over 256 clocks into WORD. The controller has no power-on reset, so TEST must be low at power-up, or be taken low once before the first word is read. After a power-up with TEST high, every DONE can carry a wrong word until TEST has been low. DOUT is sampled at the falling edge of CLK, and the samples at the 1st to 256th falling edges after the edge where RSTB rises are counted. SEL low selects the zero code, in which all four quarters of Cs1 sample VCM and the ideal word is 128. SEL high selects the gain code, in which three quarters of Cs1 sample VREFP or VREFN and the fourth samples VCM, an input of ±3/4 Vref. The controller then alternates the two polarities, +3/4 first, each window with its own reset, and POL tells which one WORD holds. The tester takes the difference of the two words, in which the offset cancels. Near the rails both integrators clip at 3/4 Vref, so the expected words come from the model with its noise off and the transistors' own offsets.
 
 | From | To | Clocks | Time |
 |---|---|---|---|
