@@ -207,7 +207,7 @@ make layout     # draws ota and sc_int1 in Magic, then DRC, LVS, extraction and 
 | `make plots` | the datasheet's plots in `doc/`, from `make sndr` and the ota_ac and int1_loop runs at the worst corner |
 | `make logic-cases` | rewrites `tests/cases/logic/` from the model |
 
-The whole of `.ci/run` on a clean clone of commit 729214f, with an empty HOME, took 26.0 min of wall time on 8 cores and 144.7 min of CPU time (user 143.4, system 1.3, its children included, as `.ci/run` prints at its end), and exited 0 with SIGNOFF PASS for ota, sc_int1, hibmon and hibmon_cases. The 16 whole-modulator runs of mod_dc and testmode_zero took 94 of those CPU minutes, at 325 to 375 s each. CI may spend 120 CPU minutes and 150 at most. A second run on commit a3bef04, which adds only records to 729214f, exited 0 with the same verdicts after 141.8 CPU minutes and 24.9 min of wall time. The last run, on a fresh clone of commit bccc493 (which mends the test-mode decks for clone paths with capitals, see the note on the controller image's path), exited 0 with the same verdicts after 156.5 CPU minutes and 26.6 min of wall time, above the 150 CPU minutes that CI may spend (pending). On a fresh clone of commit 6bd4b2d, which changes only the README and the datasheet, `.ci/run` exited 0 with the same verdicts after 251.2 CPU minutes and 43.9 min of wall time (pending). On that machine testmode_zero alone at tt_1v80_27 (`signoff sim`, same commit) took 409.1 s, against 299.2 s on commit 729214f with the same deck, so each run was about 37 % slower there than in the earlier runs. The same CI on commit 6d1a020, the design before the first OTA was chopped, took 118.4 CPU minutes and 23.3 min of wall time. The whole-modulator decks simulate identical parallel units as one instance, and the benches of one signoff run share their block simulations (see the note on the run time of mod_dc). Run alone on commit 729214f, mod_dc at ss_1v62_m40 and 0 Vref took 281.0 s, testmode_zero at tt_1v80_27 299.2 s and at ss_1v62_m40 301.2 s, against the 300 s that a whole-modulator run may take (pending). The gain-code bench, which would add two runs of about two windows each (tt_1v80_27 and ss_1v62_m40), runs in `make testmode` and not in CI, because CI has no room for it. signoff marked its lock check not applicable there, because no locked copy of the limits sat beside that clone to compare with; `signoff lock` in the project's own checkout passes.
+The whole of `.ci/run` on a clean clone of commit 729214f, with an empty HOME, took 26.0 min of wall time on 8 cores and 144.7 min of CPU time (user 143.4, system 1.3, its children included, as `.ci/run` prints at its end), and exited 0 with SIGNOFF PASS for ota, sc_int1, hibmon and hibmon_cases. The 16 whole-modulator runs of mod_dc and testmode_zero took 94 of those CPU minutes, at 325 to 375 s each. CI may spend 120 CPU minutes and 150 at most. A second run on commit a3bef04, which adds only records to 729214f, exited 0 with the same verdicts after 141.8 CPU minutes and 24.9 min of wall time. The last run, on a fresh clone of commit bccc493 (which mends the test-mode decks for clone paths with capitals, see the note on the controller image's path), exited 0 with the same verdicts after 156.5 CPU minutes and 26.6 min of wall time, above the 150 CPU minutes that CI may spend (pending). On a fresh clone of commit 6bd4b2d, which changes only the README and the datasheet, `.ci/run` exited 0 with the same verdicts after 251.2 CPU minutes and 43.9 min of wall time (pending). On that machine testmode_zero alone at tt_1v80_27 (`signoff sim`, same commit) took 409.1 s, against 299.2 s on commit 729214f with the same deck, so each run was about 37 % slower there than in the earlier runs. A fresh clone of commit 47af940, which again changes only the datasheet, exited 0 with the same verdicts after 189.3 CPU minutes and 31.8 min of wall time on the same machine (pending). The same CI on commit 6d1a020, the design before the first OTA was chopped, took 118.4 CPU minutes and 23.3 min of wall time. The whole-modulator decks simulate identical parallel units as one instance, and the benches of one signoff run share their block simulations (see the note on the run time of mod_dc). Run alone on commit 729214f, mod_dc at ss_1v62_m40 and 0 Vref took 281.0 s, testmode_zero at tt_1v80_27 299.2 s and at ss_1v62_m40 301.2 s, against the 300 s that a whole-modulator run may take (pending). The gain-code bench, which would add two runs of about two windows each (tt_1v80_27 and ss_1v62_m40), runs in `make testmode` and not in CI, because CI has no room for it. signoff marked its lock check not applicable there, because no locked copy of the limits sat beside that clone to compare with; `signoff lock` in the project's own checkout passes.
 
 ## Layout of the repository
 
